@@ -22,8 +22,8 @@ let pg_v = v(xdut.pg)[0]
 print pg_v
 let pg_v = v(xdut.pg)[4]
 print pg_v
-let vcs_v = v(xdut.xamp.vcs)[0]
+let vcs_v = v(xdut.tail)[0]
 print vcs_v
-let vcs_v = v(xdut.xamp.vcs)[4]
+let vcs_v = v(xdut.tail)[4]
 print vcs_v
 .endc

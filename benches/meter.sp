@@ -27,13 +27,13 @@ Rinp inp_src inp 1meg
 
 Xmeter vinm 0 inp inn ibias_pin iout nb ssf_meter
 Vabs iout iin 0
-Xmirror vinm 0 iin nb vtn vcp tail_mirror
+Xmirror vinm 0 iin nb tail_m vcp tail_mirror
 
-* amplifier as the load of VTN and VCP, inputs balanced, output 0.3 V below VIN
+* amplifier as the load of TAIL and VCP, inputs balanced, output 0.3 V below VIN
 Vamp_in amp_in 0 {vref}
 Vpg vin pg 0.3
-Vtail amp_ss 0 0
-Xamp vin amp_ss amp_in amp_in vtn vcp pg error_amp
+Vtail tail_a tail_m 0
+Xamp vin 0 amp_in amp_in tail_a vcp pg error_amp
 
 .options abstol=1e-16 gmin=1e-15
 .save v(inp) v(inn) i(Vabs) i(Vtail) i(Vddm)

@@ -1,15 +1,11 @@
 * error_amp: NMOS-input amplifier, cascoded PMOS mirror load, adaptive tail
-.subckt error_amp VIN VSS INP INN VTN VCP OUT
+.subckt error_amp VIN VSS INP INN TAIL VCP OUT
 
 * input pair
 * hv: OUT reaches VIN. 8 um2 each for offset; W/L = 2 keeps the tail node above
 * 0.2 V with a boosted 1 uA tail at slow_cold.
-XMN1 D1 INP VCS VSS sg13_hv_nmos w=4u l=2u
-XMN2 OUT INN VCS VSS sg13_hv_nmos w=4u l=2u
-
-* tail
-* lv: VCS stays below 1.1 V in every state. Four times the VTN diode of tail_mirror.
-XMT VCS VTN VSS VSS sg13_lv_nmos w=0.6u l=20u
+XMN1 D1 INP TAIL VSS sg13_hv_nmos w=4u l=2u
+XMN2 OUT INN TAIL VSS sg13_hv_nmos w=4u l=2u
 
 * mirror load
 XMP1 P1 D1 VIN VIN sg13_hv_pmos w=2u l=4u
@@ -22,5 +18,4 @@ XMC2 OUT VCP P2 VIN sg13_hv_pmos w=4u l=1u
 
 * wire load estimate
 Cw_d1 D1 0 2f
-Cw_vcs VCS 0 2f
 .ends error_amp

@@ -8,8 +8,8 @@
 
 .subckt reveille_ldo VIN VOUT VSENSE VREF IBIAS VSS
 Xmeter VIN VSS FB VREF IBIAS IABS NB ssf_meter
-Xmirror VIN VSS IABS NB VTN VCP tail_mirror
-Xamp VIN VSS FB VREF VTN VCP PG error_amp
+Xmirror VIN VSS IABS NB TAIL VCP tail_mirror
+Xamp VIN VSS FB VREF TAIL VCP PG error_amp
 Xpass VIN VOUT PG pass_stage
 Xboost VIN VSS VSENSE PG NB pg_boost
 Xdivider VSENSE FB VSS fb_divider

@@ -20,13 +20,13 @@ Rref vref_src inn 10meg
 Cref inn 0 10p
 
 Xmeter vin 0 inp inn ibias_pin iabs nb ssf_meter
-Xmirror vin 0 iabs nb vtn vcp tail_mirror
+Xmirror vin 0 iabs nb tail_m vcp tail_mirror
 
 * amplifier balanced, its output at 0.8 VIN
 Vamp_in amp_in 0 {vref}
 Epg pg 0 vin 0 0.8
-Vtail amp_ss 0 0
-Xamp vin amp_ss amp_in amp_in vtn vcp pg error_amp
+Vtail tail_a tail_m 0
+Xamp vin 0 amp_in amp_in tail_a vcp pg error_amp
 
 * reference unit at two drain voltages
 Vu1 du1 0 0.15

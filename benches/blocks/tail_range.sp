@@ -23,13 +23,13 @@ Vdelta inp_src inp_base dc 0 pwl(0 0 200u 0 201u {step})
 Rinp inp_src inp 1meg
 
 Xmeter vin 0 inp inn ibias_pin iabs nb ssf_meter
-Xmirror vin 0 iabs nb vtn vcp tail_mirror
+Xmirror vin 0 iabs nb tail_m vcp tail_mirror
 
 * amplifier balanced, its output held 0.2 V below VIN
 Vamp_in amp_in 0 {vref}
 Vpg vin pg 0.2
-Vtail amp_ss 0 0
-Xamp vin amp_ss amp_in amp_in vtn vcp pg error_amp
+Vtail tail_a tail_m 0
+Xamp vin 0 amp_in amp_in tail_a vcp pg error_amp
 
 .options abstol=1e-16 gmin=1e-15
 
@@ -56,7 +56,7 @@ meas dc vsd_mirror_top_v find vsd_mirror_diode at=0.3
 meas dc vsd_cascode_top_v find vsd_cascode_diode at=0.3
 meas dc vsd_mirror_min_v min vsd_mirror_diode
 meas dc vsd_cascode_diode_min_v min vsd_cascode_diode
-meas dc vtn_max_v max v(vtn)
+meas dc iin_max_v max v(xmirror.iin)
 let itail_bal_na = tail_0*1e9
 let itail_m100_na = tail_m100*1e9
 let itail_p100_na = tail_p100*1e9

@@ -21,13 +21,13 @@ Rref vref_src inn 10meg
 Cref inn 0 10p
 
 Xmeter vin 0 inp inn ibias_pin iabs nb ssf_meter
-Xmirror vin 0 iabs nb vtn vcp tail_mirror
+Xmirror vin 0 iabs nb tail_m vcp tail_mirror
 
-* amplifier as the load of VTN and VCP, inputs balanced, output 0.2 V below VIN
+* amplifier as the load of TAIL and VCP, inputs balanced, output 0.2 V below VIN
 Vamp_in amp_in 0 {vref}
 Vpg vin pg 0.2
-Vtail amp_ss 0 0
-Xamp vin amp_ss amp_in amp_in vtn vcp pg error_amp
+Vtail tail_a tail_m 0
+Xamp vin 0 amp_in amp_in tail_a vcp pg error_amp
 
 .options abstol=1e-16 gmin=1e-15
 
