@@ -2,7 +2,8 @@
 .include ../cells/reveille_ldo.spice
 .include sources.inc
 
-Vsup vin 0 dc {vdd} PWL(0 0 100u {vdd})
+* dc only for the operating point, ramped before the transient (as in wake.sp)
+Vsup vin 0 dc {vdd}
 Xdut vin vout vsense vref ibias 0 reveille_ldo
 Rwire vout vsense 1
 Cload vout 0 100p
@@ -14,6 +15,8 @@ set wr_vecnames
 op
 let startup_vref = v(vout)
 print startup_vref
+let vdd_v = v(vin)
+alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
 save vout vin
 tran 50n 3m 0 2u
 wrdata startup.txt vout vin

@@ -2,7 +2,9 @@
 .include ../cells/reveille_ldo.spice
 .include sources.inc
 
-Vsup vin 0 dc {vdd} PWL(0 0 100u {vdd})
+* dc only while the operating points are found: a failed one falls back to a transient from the
+* source's value at t = 0, which a ramp would set to 0 V; the ramp is put in before the transient
+Vsup vin 0 dc {vdd}
 Cbias vin ibias 100f
 Xdut vin vout vsense vref ibias 0 reveille_ldo
 Rwire vout vsense 1
@@ -22,6 +24,8 @@ let wake_vref_light = vout[0]
 let wake_vref_heavy = vout[100]
 print wake_vref_light wake_vref_heavy
 
+let vdd_v = vin[0]
+alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
 save vout vin step
 tran 50n 3.6m 0 1u
 let iload = 100n + 999.9u*v(step)

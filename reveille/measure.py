@@ -134,6 +134,18 @@ def window(time, signal, start, stop):
             np.concatenate(([first], signal[inside], [last])))
 
 
+def average(time, signal, start, stop):
+    """Time average over start..stop, by the trapezoid rule."""
+    t, values = window(time, signal, start, stop)
+    return float(np.trapezoid(values, t) / (stop - start))
+
+
+def largest_deviation(time, signal, start, stop, target):
+    """Largest |signal - target| over start..stop."""
+    _, values = window(time, signal, start, stop)
+    return float(np.abs(values - target).max())
+
+
 def peak_to_peak(time, signal, start, stop):
     _, values = window(time, signal, start, stop)
     return float(values.max() - values.min())

@@ -12,6 +12,14 @@ STB_COLUMNS = ("frequency", "vx_v_re", "vx_v_im", "ip_v_re", "ip_v_im",
                "vx_i_re", "vx_i_im", "ip_i_re", "ip_i_im")
 US = 1e6
 MV = 1e3
+NA = 1e9
+
+# An operating point outside the specification's output range is not a regulated output, and no
+# settling band can be centred on it.
+REGULATED_V = (1.14, 1.26)
+# The idle current is read only where VOUT is this close to its operating point.
+IQ_SETTLED_V = 1e-3
+IQ_WINDOW_S = 200e-6
 
 
 def _line(name, value):
@@ -28,6 +36,32 @@ def _about(path):
         if str(path) not in message:
             message = f"{path}: {message}"
         raise MeasureError(message) from None
+
+
+def _regulated(name, value):
+    low, high = REGULATED_V
+    if not low <= value <= high:
+        raise MeasureError(f"{name} = {value:g} V is not a regulated output ({low:g} to {high:g} V): "
+                           "the operating point it comes from has failed")
+    return value
+
+
+def iq(folder, env):
+    path = folder / "iq.txt"
+    table = measure.read_table(path, ("time", "vout", "isup", "iload"))
+    vout_op = measure.read_log_value(folder / "run.log", "iq_vout_op")
+    time = table["time"]
+    with _about(path):
+        _regulated("iq_vout_op", vout_op)
+        stop = float(time[-1])
+        start = stop - IQ_WINDOW_S
+        distance = measure.largest_deviation(time, table["vout"], start, stop, vout_op)
+        if distance > IQ_SETTLED_V:
+            raise MeasureError(f"VOUT is up to {distance * MV:.3g} mV from its operating point "
+                               f"{vout_op:.5g} V in the last {IQ_WINDOW_S * US:g} us, above "
+                               f"{IQ_SETTLED_V * MV:g} mV: the regulator has not settled")
+        idle = measure.average(time, table["isup"] - table["iload"], start, stop)
+    return [_line("iq_na", idle * NA), _line("iq_settle_mv", distance * MV)]
 
 
 def stb(folder, env):
@@ -54,8 +88,8 @@ def stb(folder, env):
 def wake(folder, env):
     path = folder / "wake.txt"
     table = measure.read_table(path, ("time", "vout", "iload", "vin"))
-    vref_light = measure.read_log_value(folder / "run.log", "wake_vref_light")
-    vref_heavy = measure.read_log_value(folder / "run.log", "wake_vref_heavy")
+    vref_light = _regulated("wake_vref_light", measure.read_log_value(folder / "run.log", "wake_vref_light"))
+    vref_heavy = _regulated("wake_vref_heavy", measure.read_log_value(folder / "run.log", "wake_vref_heavy"))
     time, vout = table["time"], table["vout"]
 
     with _about(path):
@@ -84,7 +118,7 @@ def wake(folder, env):
 def startup(folder, env):
     path = folder / "startup.txt"
     table = measure.read_table(path, ("time", "vout", "vin"))
-    vref = measure.read_log_value(folder / "run.log", "startup_vref")
+    vref = _regulated("startup_vref", measure.read_log_value(folder / "run.log", "startup_vref"))
     time, vout = table["time"], table["vout"]
     with _about(path):
         settle, settled = measure.settling_time(time, vout, 0.0, float(time[-1]), vref)
@@ -134,7 +168,7 @@ def meter(folder, env):
             _line("mid10_mv", (left + right) / 2 * MV), _line("react_us", max(reactions) * US)]
 
 
-BENCHES = {"stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter}
+BENCHES = {"iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter}
 
 
 def main(argv=None, env=None):

@@ -126,7 +126,7 @@ def test_wake():
 
 def test_wake_not_settled(tmp_path):
     folder = copy_cases(tmp_path)
-    (folder / "run.log").write_text("wake_vref_light = 1.0\nwake_vref_heavy = 1.25\n")
+    (folder / "run.log").write_text("wake_vref_light = 1.15\nwake_vref_heavy = 1.25\n")
     values = printed(run_post("wake", folder))
     assert values[6] == ("settle_us", pytest.approx(500.0, rel=1e-6))
     assert values[7] == "note: settle_us: not settled before the load fell; the value is a lower bound"
@@ -147,10 +147,40 @@ def test_startup():
 
 def test_startup_not_settled(tmp_path):
     folder = copy_cases(tmp_path)
-    (folder / "run.log").write_text("startup_vref = 1.3\n")
+    (folder / "run.log").write_text("startup_vref = 1.25\n")
     values = printed(run_post("startup", folder))
     assert values[0] == ("bare_startup_us", pytest.approx(3000.0))
     assert values[1].startswith("note: bare_startup_us: not settled")
+
+
+@pytest.mark.parametrize("bench, log", [
+    ("startup", "startup_vref = -0.105\n"),
+    ("wake", "wake_vref_light = -0.105\nwake_vref_heavy = 1.19\n"),
+    ("wake", "wake_vref_light = 1.2\nwake_vref_heavy = 1.3\n"),
+    ("iq", "iq_vout_op = 1.1\n")])
+def test_unregulated_reference_fails(tmp_path, bench, log):
+    folder = copy_cases(tmp_path)
+    (folder / "run.log").write_text(log)
+    result = run_post(bench, folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "is not a regulated output" in result.stderr
+
+
+# iq
+
+def test_iq():
+    values = printed(run_post("iq", POST))
+    # the supply ramp averages to 105 nA over time, not over samples
+    assert values == [("iq_na", pytest.approx(5.0, rel=1e-6)),
+                      ("iq_settle_mv", pytest.approx(0.7, rel=1e-4))]
+
+
+def test_iq_on_a_moving_output(tmp_path):
+    folder = copy_cases(tmp_path)
+    (folder / "run.log").write_text("iq_vout_op = 1.2001\n")
+    result = run_post("iq", folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "up to 1.1 mV from its operating point" in result.stderr
 
 
 # dropout
@@ -204,7 +234,7 @@ def test_meter_slower_step_either_way(tmp_path):
 
 @pytest.mark.parametrize("bench, name", [
     ("stb", "stb_light.txt"), ("stb", "stb_heavy.txt"), ("wake", "wake.txt"), ("wake", "run.log"),
-    ("startup", "startup.txt"), ("dropout", "dropout.txt"), ("meter", "meter_dc.txt"),
+    ("startup", "startup.txt"), ("iq", "iq.txt"), ("dropout", "dropout.txt"), ("meter", "meter_dc.txt"),
     ("meter", "meter_down.txt")])
 def test_missing_file(tmp_path, bench, name):
     folder = copy_cases(tmp_path)
@@ -216,7 +246,7 @@ def test_missing_file(tmp_path, bench, name):
 
 @pytest.mark.parametrize("bench, name, how", [
     ("stb", "stb_heavy.txt", "token"), ("wake", "wake.txt", "row"),
-    ("startup", "startup.txt", "token"), ("dropout", "dropout.txt", "token"),
+    ("startup", "startup.txt", "token"), ("iq", "iq.txt", "row"), ("dropout", "dropout.txt", "token"),
     ("meter", "meter_up.txt", "row")])
 def test_garbled_file(tmp_path, bench, name, how):
     folder = copy_cases(tmp_path)

@@ -31,6 +31,12 @@ ILOAD_POINTS = [(0.0, 1e-7), (2.5e-3, 1e-7), (2.51e-3, 1e-3), (3.0e-3, 1e-3), (3
 VREF_STARTUP = 1.200
 STARTUP_POINTS = [(0.0, 0.0), (150e-6, 1.35), (400e-6, 1.205), (3e-3, 1.201)]
 
+# Idle current: VOUT 0.4 mV above its operating point in the last 200 us with a 0.7 mV bump,
+# supply current a ramp through 105 nA at 5.9 ms on an uneven grid, load 100 nA: 5 nA idle
+VOUT_OP_IQ = 1.2005
+IQ_POINTS = [(0.0, 0.0), (5.5e-3, 1.25), (5.7e-3, 1.2009), (5.85e-3, 1.2009), (5.86e-3, 1.2012),
+             (5.87e-3, 1.2009), (6.0e-3, 1.2009)]
+
 # Meter: log i a parabola around MIN_DV, 10x at +-60 mV from it
 I_MIN, MIN_DV, WIDTH_10X = 2e-10, 3.3e-3, 0.06
 STEP_UP = {"i_points": [(0.0, 2e-10), (1.5e-6, 2e-10), (3.5e-6, 4e-9), (10e-6, 4e-9)], "dv": 0.225}
@@ -107,6 +113,17 @@ def startup():
         out.write(f"startup_vref = {VREF_STARTUP:.6e}\n")
 
 
+def iq():
+    coarse = np.arange(0.0, 5.9e-3, 10e-6)
+    fine = np.arange(5.9e-3, 6.0e-3 + 1e-9, 1e-6)
+    time = np.concatenate((coarse, fine))
+    isup = 105e-9 + 2e-9 * (time - 5.9e-3) / 100e-6
+    write("iq.txt", ["time", "vout", "isup", "iload"],
+          [time, piecewise(time, IQ_POINTS), isup, np.full_like(time, 100e-9)])
+    with open(HERE / "run.log", "a") as out:
+        out.write(f"iq_vout_op = {VOUT_OP_IQ:.6e}\n")
+
+
 def dropout():
     vin = 1.8 - 0.01 * np.arange(81)
     vout = np.where(vin >= 1.4, 1.2 + 0.01 * (1.8 - vin), vin - 0.196)
@@ -132,5 +149,6 @@ if __name__ == "__main__":
     stb()
     wake()
     startup()
+    iq()
     dropout()
     meter()
