@@ -16,6 +16,4 @@ XMP2 P2 D1 VIN VIN sg13_hv_pmos w=2u l=4u
 XMC1 D1 VCP P1 VIN sg13_hv_pmos w=4u l=1u
 XMC2 OUT VCP P2 VIN sg13_hv_pmos w=4u l=1u
 
-* wire load estimate
-Cw_d1 D1 0 2f
 .ends error_amp

@@ -46,10 +46,4 @@ XMb2 B1 VCP B2 VIN sg13_hv_pmos w=4u l=1u
 XMb3 B2 VCP B3 VIN sg13_hv_pmos w=4u l=1u
 XMb4 B3 VCP Y VIN sg13_hv_pmos w=4u l=1u
 XMa Y VCP VIN VIN sg13_hv_pmos w=0.4u l=20u
-
-* wire load estimate
-Cw_in IIN VSS 5f
-Cw_tail TAIL VSS 2f
-Cw_cp VCP VSS 5f
-Cw_g G VSS 2f
 .ends tail_mirror
