@@ -27,3 +27,20 @@ typical:
 # Block benches at the three corners, outside CI
 blocks:
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --out build/blocks/$$bench-$$corner || exit 1; done; done
+
+# error_amp's layout (also writes doc/plots/layout_error_amp.png); signoff reads the GDS
+.PHONY: gds
+signoff: gds
+gds: build/gds/error_amp.gds
+build/gds/error_amp.gds: layout/error_amp.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
+
+# tail_mirror's layout (also writes doc/plots/layout_tail_mirror.png)
+gds: build/gds/tail_mirror.gds
+build/gds/tail_mirror.gds: layout/tail_mirror.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
+
+# Two of the kit's layout rules (LU.b, wide-line spacing) measured on the drawn blocks, outside CI
+.PHONY: rules
+rules:
+	$(PYTHON) layout/rules.py build/gds/ssf_meter.gds build/gds/tail_mirror.gds build/gds/error_amp.gds
