@@ -11,6 +11,6 @@ Xmeter VIN VSS FB VREF IBIAS IABS NB ssf_meter
 Xmirror VIN VSS IABS NB TAIL VCP tail_mirror
 Xamp VIN VSS FB VREF TAIL VCP PG error_amp
 Xpass VIN VOUT PG pass_stage
-Xboost VIN VSS VSENSE PG NB pg_boost
+Xboost VIN VSS VSENSE VOUT PG NB pg_boost
 Xdivider VSENSE FB VSS fb_divider
 .ends reveille_ldo
