@@ -2,6 +2,7 @@
 * at 100 nA, 100 uA and 1 mA
 .include ../cells/reveille_ldo.spice
 .include sources.inc
+.include lv_nodes.inc
 
 * dips at 2.0, 3.0 and 4.0 ms; 2.0 V from the end of the ramp
 Vsup vin 0 PWL(0 0 100u 2.0 2.0m 2.0 2.005m 1.5 2.055m 1.5 2.06m 2.0
@@ -16,8 +17,11 @@ Vlevel level 0 PWL(0 100n 2.7m 100n 2.71m 100u 3.7m 100u 3.71m 1m)
 Bload vout 0 I = V(level)*0.5*(1 + tanh((V(vout) - 0.15)/40m))
 
 .control
+set wr_singlescale
+set wr_vecnames
 save vout vin level
 tran 50n 4.5m 0 1u
+wrdata lv.txt all
 meas tran before1 find v(vout) at=1.999m
 meas tran before2 find v(vout) at=2.999m
 meas tran before3 find v(vout) at=3.999m

@@ -1,6 +1,8 @@
-* Reveille-LDO start-up with a bare picoamp bias source (no capacitance across it)
+* Reveille-LDO start-up with a bare picoamp bias source (no capacitance across it), from a 100 us
+* supply ramp and from a supply that steps on in 1 us
 .include ../cells/reveille_ldo.spice
 .include sources.inc
+.include lv_nodes.inc
 
 * dc only for the operating point, ramped before the transient (as in wake.sp)
 Vsup vin 0 dc {vdd}
@@ -12,12 +14,20 @@ Bload vout 0 I = 100n*0.5*(1 + tanh((V(vout) - 0.15)/40m))
 .control
 set wr_singlescale
 set wr_vecnames
+save vout vin
 op
 let startup_vref = v(vout)
 print startup_vref
 let vdd_v = v(vin)
-alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
-save vout vin
+set supply = $&vdd_v
+
+alter @vsup[pwl] = [ 0 0 100u $supply ]
 tran 50n 3m 0 2u
 wrdata startup.txt vout vin
+wrdata lv.txt all
+
+alter @vsup[pwl] = [ 0 0 1u $supply ]
+tran 50n 3m 0 2u
+wrdata instant.txt vout vin
+wrdata lv_instant.txt all
 .endc

@@ -1,6 +1,7 @@
 * Reveille-LDO start-up and one wake cycle: 100 nA, 1 mA from 2.5 ms, 100 nA from 3.0 ms
 .include ../cells/reveille_ldo.spice
 .include sources.inc
+.include lv_nodes.inc
 
 * dc only while the operating points are found: a failed one falls back to a transient from the
 * source's value at t = 0, which a ramp would set to 0 V; the ramp is put in before the transient
@@ -18,6 +19,8 @@ Bload vout 0 I = (100n + 999.9u*V(step))*0.5*(1 + tanh((V(vout) - 0.15)/40m))
 set wr_singlescale
 set wr_vecnames
 
+save vout vin step
+
 * 2 % references: operating points at both loads, the heavy one by continuation from the light
 dc Vstep 0 1 10m
 let wake_vref_light = vout[0]
@@ -26,8 +29,8 @@ print wake_vref_light wake_vref_heavy
 
 let vdd_v = vin[0]
 alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
-save vout vin step
 tran 50n 3.6m 0 1u
 let iload = 100n + 999.9u*v(step)
 wrdata wake.txt vout iload vin
+wrdata lv.txt all
 .endc

@@ -5,7 +5,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from reveille import measure
+from reveille import measure, stress
 from reveille.measure import MeasureError
 
 STB_COLUMNS = ("frequency", "vx_v_re", "vx_v_im", "ip_v_re", "ip_v_im",
@@ -20,6 +20,8 @@ REGULATED_V = (1.14, 1.26)
 # The idle current is read only where VOUT is this close to its operating point.
 IQ_SETTLED_V = 1e-3
 IQ_WINDOW_S = 200e-6
+# VOUT is read this long after a release, against the light-load operating point
+RELEASE_S = 50e-6
 
 
 def _line(name, value):
@@ -64,6 +66,15 @@ def iq(folder, env):
     return [_line("iq_na", idle * NA), _line("iq_settle_mv", distance * MV)]
 
 
+def _stress(folder, files=("lv.txt",)):
+    volts, device = stress.figure(folder, files)
+    return [_line("lv_max_v", volts), f"note: lv_max_v: across {device}"]
+
+
+def lv(folder, env):
+    return _stress(folder)
+
+
 def stb(folder, env):
     margins = {}
     for load in ("light", "heavy"):
@@ -101,6 +112,7 @@ def wake(folder, env):
         _, after_startup = measure.window(time, vout, startup, t_end)
         _, step = measure.window(time, vout, t_rise, t_fall)
         ripples = [measure.peak_to_peak(time, vout, when - 100e-6, when) for when in (t_rise, t_end)]
+        recovered = measure.value_at(time, vout, t_fall + RELEASE_S)
 
     lines = [_line("vout_v", value) for value in plateaus]
     lines += [_line("window_v", after_startup.min()), _line("window_v", vout.max())]
@@ -112,20 +124,24 @@ def wake(folder, env):
     if not startup_settled:
         lines.append("note: startup_us: not settled before the load rose; the value is a lower bound")
     lines += [_line("ripple_mv", value * MV) for value in ripples]
-    return lines
+    lines.append(_line("release_50us_pct", abs(recovered / vref_light - 1) * 100))
+    return lines + _stress(folder)
 
 
 def startup(folder, env):
-    path = folder / "startup.txt"
-    table = measure.read_table(path, ("time", "vout", "vin"))
     vref = _regulated("startup_vref", measure.read_log_value(folder / "run.log", "startup_vref"))
-    time, vout = table["time"], table["vout"]
-    with _about(path):
-        settle, settled = measure.settling_time(time, vout, 0.0, float(time[-1]), vref)
-    lines = [_line("bare_startup_us", settle * US)]
-    if not settled:
-        lines.append("note: bare_startup_us: not settled by the end of the run; the value is a lower bound")
-    return lines + [_line("bare_max_v", vout.max())]
+    lines = []
+    for name, supply in (("startup.txt", "bare"), ("instant.txt", "instant")):
+        path = folder / name
+        table = measure.read_table(path, ("time", "vout", "vin"))
+        time, vout = table["time"], table["vout"]
+        with _about(path):
+            settle, settled = measure.settling_time(time, vout, 0.0, float(time[-1]), vref)
+        lines.append(_line(f"{supply}_startup_us", settle * US))
+        if not settled:
+            lines.append(f"note: {supply}_startup_us: not settled by the end of the run; the value is a lower bound")
+        lines.append(_line(f"{supply}_max_v", vout.max()))
+    return lines + _stress(folder, ("lv.txt", "lv_instant.txt"))
 
 
 def dropout(folder, env):
@@ -168,7 +184,7 @@ def meter(folder, env):
             _line("mid10_mv", (left + right) / 2 * MV), _line("react_us", max(reactions) * US)]
 
 
-BENCHES = {"iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter}
+BENCHES = {"lv": lv, "iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter}
 
 
 def main(argv=None, env=None):

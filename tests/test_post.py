@@ -114,14 +114,21 @@ WAKE = [("vout_v", 1.2), ("vout_v", 1.19), ("vout_v", 1.2005),
         ("settle_us", 84.0),
         # 1.33 V at 200 us falling to 1.21 V at 300 us leaves 1.2 V + 2 % at 288.33 us
         ("startup_us", 200 + 0.106 / 0.12 * 100),
-        ("ripple_mv", 4.0), ("ripple_mv", 3.0)]
+        ("ripple_mv", 4.0), ("ripple_mv", 3.0),
+        # 1.02 V at 3.05 ms, 50 us after the load fell, against 1.2 V
+        ("release_50us_pct", 15.0),
+        ("lv_max_v", 1.55), "note: lv_max_v: across xdut.xa.xm1"]
 
 
 def test_wake():
     values = printed(run_post("wake", POST))
-    assert [v[0] for v in values] == [name for name, _ in WAKE]
-    for (_, got), (name, expected) in zip(values, WAKE):
-        assert got == pytest.approx(expected, rel=1e-5), name
+    assert len(values) == len(WAKE)
+    for got, expected in zip(values, WAKE):
+        if isinstance(expected, str):
+            assert got == expected
+        else:
+            assert got[0] == expected[0]
+            assert got[1] == pytest.approx(expected[1], rel=1e-5), expected[0]
 
 
 def test_wake_not_settled(tmp_path):
@@ -142,7 +149,11 @@ def test_wake_not_settled(tmp_path):
 def test_startup():
     values = printed(run_post("startup", POST))
     assert values == [("bare_startup_us", pytest.approx(367.24, rel=1e-4)),
-                      ("bare_max_v", pytest.approx(1.35))]
+                      ("bare_max_v", pytest.approx(1.35)),
+                      ("instant_startup_us", pytest.approx(170.0, rel=1e-4)),
+                      ("instant_max_v", pytest.approx(1.28)),
+                      # the larger of the two runs, from the instant one
+                      ("lv_max_v", pytest.approx(1.58)), "note: lv_max_v: across xdut.xb.xm1"]
 
 
 def test_startup_not_settled(tmp_path):
@@ -234,7 +245,8 @@ def test_meter_slower_step_either_way(tmp_path):
 
 @pytest.mark.parametrize("bench, name", [
     ("stb", "stb_light.txt"), ("stb", "stb_heavy.txt"), ("wake", "wake.txt"), ("wake", "run.log"),
-    ("startup", "startup.txt"), ("iq", "iq.txt"), ("dropout", "dropout.txt"), ("meter", "meter_dc.txt"),
+    ("startup", "startup.txt"), ("startup", "instant.txt"), ("startup", "lv_instant.txt"),
+    ("lv", "lv.txt"), ("lv", "cells.spice"), ("lv", "run.sp"), ("iq", "iq.txt"), ("dropout", "dropout.txt"), ("meter", "meter_dc.txt"),
     ("meter", "meter_down.txt")])
 def test_missing_file(tmp_path, bench, name):
     folder = copy_cases(tmp_path)
@@ -246,7 +258,7 @@ def test_missing_file(tmp_path, bench, name):
 
 @pytest.mark.parametrize("bench, name, how", [
     ("stb", "stb_heavy.txt", "token"), ("wake", "wake.txt", "row"),
-    ("startup", "startup.txt", "token"), ("iq", "iq.txt", "row"), ("dropout", "dropout.txt", "token"),
+    ("startup", "startup.txt", "token"), ("lv", "lv.txt", "row"), ("iq", "iq.txt", "row"), ("dropout", "dropout.txt", "token"),
     ("meter", "meter_up.txt", "row")])
 def test_garbled_file(tmp_path, bench, name, how):
     folder = copy_cases(tmp_path)

@@ -31,6 +31,40 @@ ILOAD_POINTS = [(0.0, 1e-7), (2.5e-3, 1e-7), (2.51e-3, 1e-3), (3.0e-3, 1e-3), (3
 VREF_STARTUP = 1.200
 STARTUP_POINTS = [(0.0, 0.0), (150e-6, 1.35), (400e-6, 1.205), (3e-3, 1.201)]
 
+# Start-up from a supply that steps on: 1.23 V at 150 us falling to 1.2 V at 250 us leaves
+# 1.2 V + 2 % at 170 us
+INSTANT_POINTS = [(0.0, 0.0), (50e-6, 1.28), (150e-6, 1.230), (250e-6, 1.2), (3e-3, 1.2)]
+
+# lv stress: two lv devices (xdut.xa.xm1 between vin, xdut.n1 and ground; xdut.xb.xm1 between
+# vout, xdut.n2 and xdut.n3), an hv one that does not count, and their terminal waves
+LV_CELLS = """* cells of the stress case
+.subckt leaf D G S B
+XM1 D G S B sg13_lv_nmos w=1u l=1u
+.ends leaf
+.subckt other A B
+XM2 A B 0 0 sg13_hv_nmos w=1u
++ l=1u
+.ends other
+"""
+LV_TOP = """* run of the stress case
+.subckt reveille_ldo VIN VOUT VSENSE VREF IBIAS VSS
+Xa VIN N1 VSS VSS leaf
+Xb VOUT N2 VSS N3 leaf
+Xc N1 N4 other
+.ends reveille_ldo
+Xdut vin vout vsense vref ibias 0 reveille_ldo
+"""
+# worst pair: vin - n1 reaches 1.0 + 0.55 = 1.55 V at 1.5 us (xdut.xa.xm1), beside 1.5 V across
+# xdut.xb.xm1 at t = 0; the hv device's n4 sits at 2.05 V and must not count; in the instant
+# run vout - n3 reaches 1.2 + 0.38 = 1.58 V at 3 us (xdut.xb.xm1)
+LV_WAVES = {"vin": [(0, 0.0), (1e-6, 1.0), (3e-6, 1.0)],
+            "xdut.n1": [(0, 0.0), (1e-6, 0.0), (1.5e-6, -0.55), (2e-6, 0.0), (3e-6, 0.0)],
+            "vout": [(0, 0.0), (3e-6, 1.2)],
+            "xdut.n2": [(0, 0.0), (3e-6, 0.5)],
+            "xdut.n3": [(0, 1.5), (3e-6, 0.1)],
+            "xdut.n4": [(0, 2.05), (3e-6, 2.05)]}
+LV_INSTANT = dict(LV_WAVES, **{"xdut.n3": [(0, 0.0), (2.5e-6, 0.0), (3e-6, -0.38)]})
+
 # Idle current: VOUT 0.4 mV above its operating point in the last 200 us with a 0.7 mV bump,
 # supply current a ramp through 105 nA at 5.9 ms on an uneven grid, load 100 nA: 5 nA idle
 VOUT_OP_IQ = 1.2005
@@ -92,6 +126,21 @@ def piecewise(time, points):
     return np.interp(time, knots, values)
 
 
+def lv_waves(name, waves):
+    time = np.linspace(0.0, 3e-6, 61)
+    names = ["time"] + list(waves)
+    columns = [time] + [piecewise(time, points) for points in waves.values()]
+    # wrdata all repeats the time vector beside its scale
+    write(name, names[:2] + ["time"] + names[2:], columns[:2] + [time] + columns[2:])
+
+
+def stress():
+    (HERE / "cells.spice").write_text(LV_CELLS)
+    (HERE / "run.sp").write_text(LV_TOP)
+    lv_waves("lv.txt", LV_WAVES)
+    lv_waves("lv_instant.txt", LV_INSTANT)
+
+
 def wake():
     nanoseconds = {round(t * 1e9) for t, _ in VOUT_POINTS + ILOAD_POINTS}
     nanoseconds |= set(range(0, 3_600_001, 20_000))
@@ -109,6 +158,8 @@ def startup():
     time = np.linspace(0.0, 3e-3, 601)
     vin = np.clip(time / 100e-6, 0, 1) * 1.8
     write("startup.txt", ["time", "vout", "vin"], [time, piecewise(time, STARTUP_POINTS), vin])
+    vin = np.clip(time / 1e-6, 0, 1) * 1.8
+    write("instant.txt", ["time", "vout", "vin"], [time, piecewise(time, INSTANT_POINTS), vin])
     with open(HERE / "run.log", "a") as out:
         out.write(f"startup_vref = {VREF_STARTUP:.6e}\n")
 
@@ -149,6 +200,7 @@ if __name__ == "__main__":
     stb()
     wake()
     startup()
+    stress()
     iq()
     dropout()
     meter()
