@@ -121,6 +121,12 @@ XMkl NBB VIN VIN VIN sg13_hv_pmos w=2u l=0.5u
 XCk VIN NBB cap_cmim w=3u l=3u
 
 * start-up hold of PG at VIN
+* XMpu and XMpn pull PB down once NB is up and while the hold is still on: PB starts at VIN
+* with about 0.3 pF of PMOS gate on it, which its one NB unit took 1.1 ms to bias at slow_cold,
+* and H only rises on a biased PB. Without XMpn the pull-down also acted before NB was up, H
+* rose early and a start-up with a bare bias source overshot to 1.8 V.
+XMpu PU H PB VIN sg13_hv_pmos w=1u l=1u
+XMpn PU NB VSS VSS sg13_hv_nmos w=4u l=1u
 XMhn H NBB VSS VSS sg13_hv_nmos w=0.5u l=1u
 XMhp H PB VIN VIN sg13_hv_pmos w=1u l=4u
 XMh PG H VIN VIN sg13_hv_pmos w=1u l=1u

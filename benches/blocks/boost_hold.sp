@@ -13,7 +13,7 @@ XMnb NB NB 0 0 sg13_hv_nmos w=1u l=4u
 * pass stage, booster and domain
 Xpass VIN VOUT PG pass_stage
 Vbpg PGB PG 0
-Xboost VIN 0 VSENSE PGB NB pg_boost
+Xboost VIN 0 VSENSE VOUT PGB NB pg_boost
 Rsense VOUT VSENSE 1
 Cload VOUT 0 100p
 * resistive load, so VOUT stays at 0 V while the pass is held off

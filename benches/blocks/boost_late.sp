@@ -12,7 +12,7 @@ XMnb NB NB 0 0 sg13_hv_nmos w=1u l=4u
 
 * pass stage, booster and domain
 Xpass VIN VOUT PG pass_stage
-Xboost VIN 0 VSENSE PG NB pg_boost
+Xboost VIN 0 VSENSE VOUT PG NB pg_boost
 Rsense VOUT VSENSE 1
 Cload VOUT 0 100p
 

@@ -12,7 +12,7 @@ XMnb NB NB 0 0 sg13_hv_nmos w=1u l=4u
 Xpass VIN VOUT PG pass_stage
 Vbvin VIN VINB 0
 Vbpg PGB PG 0
-Xboost VINB 0 VSENSE PGB NB pg_boost
+Xboost VINB 0 VSENSE VOUT PGB NB pg_boost
 Rsense VOUT VSENSE 1
 Cload VOUT 0 100p
 

@@ -56,7 +56,7 @@ meas dc vsd_mirror_top_v find vsd_mirror_diode at=0.3
 meas dc vsd_cascode_top_v find vsd_cascode_diode at=0.3
 meas dc vsd_mirror_min_v min vsd_mirror_diode
 meas dc vsd_cascode_diode_min_v min vsd_cascode_diode
-meas dc iin_max_v max v(xmirror.iin)
+meas dc iin_max_v max v(iabs)
 let itail_bal_na = tail_0*1e9
 let itail_m100_na = tail_m100*1e9
 let itail_p100_na = tail_p100*1e9
