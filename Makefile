@@ -8,8 +8,8 @@ CORNERS := tt slow_cold fast_hot
 
 .PHONY: test pytest signoff pending typical blocks
 
-# CI: unit tests, then the whole sign-off of every configuration, then the open items
-test: pytest signoff pending
+# CI: unit tests, the whole sign-off of every configuration, the two layout rules of our own, the open items
+test: pytest signoff rules pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,19 +28,15 @@ typical:
 blocks:
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --out build/blocks/$$bench-$$corner || exit 1; done; done
 
-# error_amp's layout (also writes doc/plots/layout_error_amp.png); signoff reads the GDS
-.PHONY: gds
+# The drawn core: one script a block, on the primitives of layout/core.py. Each also writes its
+# picture, doc/plots/layout_BLOCK.png. signoff reads the GDS.
+DRAWN := ssf_meter tail_mirror error_amp
+.PHONY: gds rules
 signoff: gds
-gds: build/gds/error_amp.gds
-build/gds/error_amp.gds: layout/error_amp.py
+gds: $(DRAWN:%=build/gds/%.gds)
+build/gds/%.gds: layout/%.py layout/core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
 
-# tail_mirror's layout (also writes doc/plots/layout_tail_mirror.png)
-gds: build/gds/tail_mirror.gds
-build/gds/tail_mirror.gds: layout/tail_mirror.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=build/gds
-
-# Two of the kit's layout rules (LU.b, wide-line spacing) measured on the drawn blocks, outside CI
-.PHONY: rules
-rules:
-	$(PYTHON) layout/rules.py build/gds/ssf_meter.gds build/gds/tail_mirror.gds build/gds/error_amp.gds
+# Two of the kit's layout rules (LU.b, wide-line spacing) measured on the drawn blocks
+rules: gds
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)

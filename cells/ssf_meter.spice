@@ -17,10 +17,10 @@ XMpd NB NB VSS VSS sg13_hv_nmos w=1u l=4u
 * pmos bias
 XMnp PB NB VSS VSS sg13_hv_nmos w=1u l=4u
 XMpb PB PB VIN VIN sg13_hv_pmos w=1u l=4u
-* 216 fF: PB stays below VIN while VIN ramps, so Mb holds DI at VIN and Mo stays off.
-* Riding up with VIN, PB left Mo fully on, which pumped O and G to about 1.1 V; they then
-* took about 1 ms to come down through their 100 pA sinks.
-XCpb PB VSS cap_cmim w=12u l=12u
+* 36 fF to VIN: PB follows a supply edge, so the follower bias holds through it. Held to VSS
+* instead, PB stayed near the old VIN after a falling edge, the followers lost their bias and Mo
+* pumped O and G up for about 1 ms.
+XCpb PB VIN cap_cmim w=4.9u l=4.9u
 
 * follower on INP
 * Mi wide and fingered: low VGS for headroom at slow_cold, small drain on DI.
@@ -29,6 +29,9 @@ XMi1 DI1 INP O1 VSS sg13_hv_nmos w=10u l=1u ng=4
 XMb1 DI1 PB VIN VIN sg13_hv_pmos w=1u l=4u
 * small gate keeps DI1 fast
 XMo1 O1 DI1 VIN VIN sg13_hv_pmos w=0.3u l=1.2u
+* 24 fF to VIN: DI1 follows the power-up ramp while PB is still at VIN, so Mo1 stays off
+* and does not pump O1 and G1 up (they then took about 1 ms to come down through 100 pA)
+XCd1 DI1 VIN cap_cmim w=4u l=4u
 * second sink: Mo1 sources at least 100 pA wherever the follower is in range
 XMso1 O1 NB VSS VSS sg13_hv_nmos w=1u l=4u
 * bootstrap, 54 fF: O1 steps with INP
@@ -38,6 +41,7 @@ XCb1 INP O1 cap_cmim w=6u l=6u
 XMi2 DI2 INN O2 VSS sg13_hv_nmos w=10u l=1u ng=4
 XMb2 DI2 PB VIN VIN sg13_hv_pmos w=1u l=4u
 XMo2 O2 DI2 VIN VIN sg13_hv_pmos w=0.3u l=1.2u
+XCd2 DI2 VIN cap_cmim w=4u l=4u
 XMso2 O2 NB VSS VSS sg13_hv_nmos w=1u l=4u
 * 294 fF: O2 stays put while INP steps. Its bottom plate is on VSS: on the reference pin it
 * passed the overshoot of O2 at a start-up (about 0.4 V) into VREF as 13 mV.
@@ -81,16 +85,4 @@ XMw1 G1 J1 X1 VSS sg13_hv_nmos w=1u l=0.5u
 * about 800 pA; small gate, since its drain moves with G1 and a 24 um2 copy kicked NB
 XMp1 X1 NB VSS VSS sg13_hv_nmos w=2u l=1u
 
-* wire load estimate
-Cw_o1 O1 VSS 2f
-Cw_o2 O2 VSS 2f
-Cw_g1 G1 VSS 1f
-Cw_g2 G2 VSS 1f
-Cw_di1 DI1 VSS 1f
-Cw_di2 DI2 VSS 1f
-Cw_nb NB VSS 10f
-Cw_out IOUT VSS 3f
-Cw_k1 K1 VSS 1f
-Cw_j1 J1 VSS 1f
-Cw_x1 X1 VSS 1f
 .ends ssf_meter
