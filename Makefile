@@ -40,3 +40,14 @@ build/gds/%.gds: layout/%.py layout/core.py
 # Two of the kit's layout rules (LU.b, wide-line spacing) measured on the drawn blocks
 rules: gds
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# The corner crossings, once, outside CI: each block's shortest bench and the wake cycle at every
+# crossing of benches/crossings.toml; the figures are collected in build/crossings/figures.txt
+CROSSINGS := ss_hot ff_cold fast_hot_low slow_cold_high sf_cold sf_hot fs_cold fs_hot ff_capwcs ss_capbcs
+CROSS_BENCHES := meter tail_mirror_row error_amp_gain boost_step dropout dc wake
+.PHONY: crossings
+crossings: gds
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.txt 2>&1'
+	@cat build/crossings/*.txt | grep -v '^row \|^Not a sign-off' > build/crossings/figures.txt; cat build/crossings/figures.txt
