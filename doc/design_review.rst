@@ -2,83 +2,199 @@ Design review
 =============
 
 The plan was reviewed twice by reading it against the specification, before any circuit was
-simulated. The first round gave findings DR1 to DR8, whose fixes are in the plan; the second round
-gave four more cases (R1 to R4). Each case below is stated as it held for the plan, with the fix
-that the design carries and the bench or test that covers it. docs/review.md gives the run that
-shows each one handled and its status.
+simulated (DR1 to DR8, then R1 to R4). The first landed circuit was then reviewed from its cells,
+benches and waveforms, with extra runs in a copy of the checkout (V1 to V8), and the changed plan
+was read once more (P1 to P5). Each case is stated as it held when it was found, with the fix the
+design carries, the bench, row or test whose run covers it, and its status. Figures are from the
+CI run named in the last section unless a line names another command. Design failures met on the
+way are in doc/failures.md.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 16
+   :widths: 5 28 6 25 18 18
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - DR1
      - 100 nA to 1 mA in 10 us on 100 pF: VOUT loses 0.3 V within about 0.8 us, long before a
        nanoamp-biased meter can raise the tail.
      - high
      - pg_boost, a coupled push-pull booster on PG; bootstrap caps in the meter.
-     - wake.step_min_v; meter.react_us
+     - step_min, step_min_mc; meter.react_us
+     - met: {step_min}
    * - DR2
      - A fixed cascode bias caps the PG pull-up, so VOUT overshoots at a release and at start-up.
      - high
      - VCP from a copy of the adaptive tail; the booster's pull-up half.
-     - wake.window_v (highest)
+     - func_window, window_mc
+     - met: highest VOUT {window_high}
    * - DR3
      - The pass device has no on/off window at the real PG swing (1 mA at slow_cold, 100 nA at
        fast_hot).
      - high
      - Pass L = 0.6 um, W = 560 um; PG and the tail node printed at both loads.
-     - dc.pg_v, dc.vcs_v; dropout.pg_v
+     - dc.pg_v, dc.vcs_v; dropout
+     - met: dropout {dropout}
    * - DR4
      - The divider's tap is a GOhm node, which puts a pole inside the loop.
      - medium
      - cap_cmim from VSENSE to FB of three times FB's capacitance to VSS.
-     - stb.pm_deg
+     - pm
+     - met: {pm}
    * - DR5
      - No Cc fits the UGF window with a tail set by leakage.
      - medium
      - Balance tail set from IBIAS (offset meter), Cc 1.9 pF.
      - stb.ugf_hz
+     - met: {ugf}
    * - DR6
      - A boosted loop at 100 nA rings after start-up and release.
      - medium
      - Meter maximum limited; booster thresholds above the loop's own slew.
-     - wake.ripple_mv (project row ripple)
+     - ripple, ripple_mc
+     - see V1
    * - DR7
      - The meter output sits too low at slow_cold for an hv mirror diode.
      - medium
      - lv input diode and lv tail device.
-     - meter bench run at slow_cold
+     - meter bench at slow_cold (make blocks); lv_stress rows
+     - met
    * - DR8
      - The meter's minimum cannot be placed on a flat curve with the default ABSTOL.
      - low
-     - ABSTOL 1e-15 or lower, 0.5 mV grid, parabola through log I.
-     - meter.min_offset_mv; tests/test_measure.py
+     - ABSTOL 1e-16, 0.5 mV grid, parabola through log I.
+     - meter_min; tests/test_measure.py
+     - met: {meter_min}
    * - R1
      - A second wake-up soon after a release starts with PG at VIN, and the single-step bench
        never shows it.
      - high
-     - The booster's pull-down catches the slow fall after a release; a bench repeats the step
-       20, 100 and 500 us after a release.
-     - rewake.rewake_min_v (project row rewake)
+     - The rewake bench; PG stops at the clamp after a release (V1), and the fast pull-down is
+       never gated.
+     - rewake, rewake_mc
+     - met: {rewake}
    * - R2
      - The start-up bench drives the bias pin at VIN = 0, which hides an output overvoltage while
        the bias is not up.
      - high
-     - Bias source with compliance in every bench; a start-up run with no capacitance across the
-       bias source; PG held at VIN until NB is up.
-     - startup.bare_startup_us, startup.bare_max_v (project rows startup_bare, startup_bare_window)
+     - Bias source with compliance in every bench; a start-up with no capacitance across it; PG
+       held at VIN until NB is up.
+     - startup_bare, startup_bare_window, startup_bare_mc, startup_window_mc
+     - met: {startup_bare}
    * - R3
      - A common-gate booster idling at 0.1 nA turns on only after the whole allowed droop.
      - high
      - A gain stage between the coupling caps and the PG drivers, output devices off at rest.
-     - wake.step_min_v; benches/blocks/boost_cg_drive.sp
+     - step_min; benches/blocks/boost_cg_drive.sp
+     - met
    * - R4
      - Settling is measured against a value that has not settled, so a late output passes.
      - medium
      - The 2 % band is centred on the DC operating point at 1 mA of the same corner.
-     - wake.settle_us; tests/test_post.py
+     - step_settle; tests/test_post.py
+     - met: {settle}
+   * - V1
+     - After 1 mA to 100 nA, PG winds up to VIN and VOUT decays at 1 mV/us; the booster's slow
+       catch fights the boosted amplifier (40.4 mV of ripple in tt sample 8); a burst of short
+       wakes pumps VOUT to 1.7 V.
+     - high
+     - The slow catch is gone and the pull-down fires only at a higher rate; a 1/140 pass
+       replica clamps PG's top at about 28 nA of pass current; the clamp's current and a copy of
+       the pull-up's, mirrored 40 times, discharge VOUT; restore followers keep the pull-up awake
+       through a burst.
+     - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
+     - ripple met nominally, {ripple_mc}; release_recovery open ({release}); burst nominal met,
+       {burst_mc}
+   * - V2
+     - A supply step across the input range reaches VOUT almost one for one (0.35 to 0.48 V,
+       1.67 V at fast_hot); PG does not follow VIN, and the pull-up senses against PB.
+     - high
+     - The booster's sense nodes referenced to VSS; a rising and a falling supply path of their
+       own, each from about 33 fF into mirrors onto PG; PB in the meter and in pg_boost referenced
+       to VIN; PG's added capacitance to ground about 20 fF.
+     - benches/line.sp: line_low, line_high, line_stretch and the _mc rows; pm at fast_hot
+     - nominal met ({line}); {line_mc}; stretch missed ({line_dev})
+   * - V3
+     - The amplifier's tail device and its ratioed diode sit in two cells; a transistor joins two
+       ports as a wire.
+     - medium
+     - The tail device is in tail_mirror (port TAIL), drawn in one row with the four diode units;
+       the wire device is gone.
+     - signoff/tail_mirror.toml (tail_ratio); meter bench reads the tail at TAIL
+     - met: tail_ratio {tail_ratio}
+   * - V4
+     - iq read on a moving output at slow_cold (1.2060 V against 1.2004 V at the DC point).
+     - medium
+     - iq is read over the last 200 us only within 1 mV of the corner's operating point (the run
+       fails otherwise); gmin = 1e-15 everywhere.
+     - iq.iq_settle_mv; tests/test_post.py (test_iq, test_iq_on_a_moving_output)
+     - met: {iq_settle}
+   * - V5
+     - No bench reads the voltage across the IP's lv devices (1.6 V in the model cards).
+     - medium
+     - reveille/stress.py walks the simulated netlist and prints lv_max_v in the wake, start-up,
+       line and dip benches.
+     - lv_stress rows and their _mc rows; tests/test_stress.py
+     - met: {lv}
+   * - V6
+     - The on-chip picoamp bias was planned beyond the specification.
+     - medium
+     - Part of the plan (pa_divider).
+     - not built
+     - open (signoff/pending: pa-divider)
+   * - V7
+     - A supply dip re-arms the start-up hold through XCk and VOUT collapses at fast_hot; a
+       collapsed output comes back on the 2 nA balance tail.
+     - high
+     - NBB pulled down by a wide NB device once NB is up, so only a power-up holds PG; PB pulled
+       down while the hold is on, so the hold ends as soon as the bias is up.
+     - benches/dip.sp: dip_low, dip_recovery and the _mc rows
+     - met: {dip}. A collapse below the input range was not simulated.
+   * - V8
+     - Operating points fell back to a transient from VIN = 0 (VOUT = -0.106 V in three slow_cold
+       samples); runs stopped with "timestep too small" at vref.
+     - high
+     - Supplies dc while operating points are found; posts fail on an unregulated reference; a
+       start-up from a 1 us supply; chgtol = 1e-16 and trtol = 1 for the femtofarad nodes.
+     - startup_instant, startup_instant_mc, startup_mc; tests/test_post.py
+       (test_unregulated_reference_fails)
+     - no run stopped; {instant}
+   * - P1
+     - Capacitance from PG to VIN costs phase margin (two Cc cost 17 degrees at fast_hot).
+     - high
+     - PG follows VIN actively through the supply paths; no capacitance added from PG to VIN.
+     - pm at fast_hot
+     - met: {pm_fast_hot}
+   * - P2
+     - A level gate on the booster's pull-down disables it when a wake comes 20 us after a release.
+     - high
+     - The fast pull-down is never gated; there is no slow catch path left to gate.
+     - rewake, rewake_mc
+     - met: {rewake}
+   * - P3
+     - The step model with the static meter law settles about 40 % late.
+     - medium
+     - A booster state and the meter's transient response in the model.
+     - not built
+     - open (signoff/pending: model)
+   * - P4
+     - ±3 % at 3 sigma makes the picoamp divider too large to start.
+     - medium
+     - Row ±10 % at 3 sigma, ±3 % a stretch.
+     - not built
+     - open (signoff/pending: pa-divider)
+   * - P5
+     - pg_boost's pull-up reads a supply edge as an output edge.
+     - high
+     - The pull-up senses a rise of VSENSE through an NMOS diode at VSS.
+     - line rows
+     - see V2
+
+The run
+-------
+
+{run}

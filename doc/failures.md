@@ -97,17 +97,87 @@ From the meter bench and the block benches benches/blocks/tail_range.sp and mete
   above the lv limit), 30 fF from O2 to DI2 (slow_cold settling 343 us), and halving Cb1 and Cg1
   (react_us 2.5 us at fast_hot).
 
-## Recovery after a release, under mismatch (open)
-In 30 mismatch samples of the wake bench at tt (`signoff sim signoff/reveille_ldo.toml wake
---corner tt --samples 30`), 4 showed 26 to 40 mV of ripple on the last 100 nA plateau, while the
-nominal run shows 2.0 mV. After a release PG sits at its top and VOUT decays at 1 mV/us through the
-100 nA load. pg_boost's pull-down fires above about 0.35 mV/us, so it pushes PG down during the
-whole decay while the boosted amplifier pushes it up; where mismatch lets the pull-down win early,
-the pass turns on while VOUT is still about 70 mV high, VOUT jumps up and the cycle repeats (a
-relaxation at about 150 us). Even the nominal run undershoots to 1.188 V and rebounds to 1.244 V.
-- Attempt 1: a higher pull-down threshold, 12 and 16 NB units in place of 9, so that the 1 mV/us
-  decay does not fire it. Worst ripple of 30 samples 34 mV (12 units) and 42 mV (16 units); at 16
-  units the rewake bench stopped at slow_cold with "timestep too small" at node vref. Not kept.
-The likely fix is to keep PG from rising far above its light-load level after a release (a replica
-of the pass device setting the top of PG's swing), so that the amplifier is near its operating
-point when VOUT comes back; that is a change of the amplifier's output stage and is not built yet.
+## Recovery after a release (open: release_recovery, ripple_mc)
+After a 1 mA to 100 nA release PG wound up to VIN and VOUT (about 1.39 V) decayed at 1 mV/us through
+the 100 nA load; pg_boost's slow catch then fought the boosted amplifier, and under mismatch the
+recovery relaxed (40.4 mV of ripple in tt sample 8 of the CI run at commit 889e8e4).
+- Attempt 1 (earlier): a higher pull-down threshold, 12 and 16 NB units in place of 9. Worst ripple
+  of 30 samples 34 and 42 mV. Not kept.
+- Attempt 2: a top-of-swing clamp on PG (a 1/140 replica of the pass against two NB units) whose
+  current, mirrored 20 times, discharges VOUT while PG is pushed against it; the slow catch path is
+  gone, and the pull-down fires only at a higher rate. `signoff sim` of a development bench at tt:
+  VOUT 50 us after the release 1.265 V (5.4 % high); the clamp engaged only 25 to 30 us after the
+  release, since R slews on 200 pA.
+- Attempt 3: a copy of the pull-up's current into the discharge as well, 40 times, and a lower
+  pull-up threshold: 1.2243 V (2.0 %) at tt in the same bench, but the copy also discharged VOUT on
+  a rising supply edge at 1 mA (line bench, 0.91 V). With the supply-rise path given its own output
+  (so the discharge follows VSENSE only) the CI figures are 2.4 to 6.3 % (release_recovery).
+- Tried and dropped: a cap from ZU into R to speed the clamp (ZU's fall came while PG was still
+  low, and ZU's return then lifted R above VIN; the cap also slowed the pull-up, peak 1.42 V); the
+  discharge at 20 times instead of 40 (tt 5.0 %, fast_hot 8.4 %, and the line bench fell to 0.89 V
+  at fast_hot).
+The best figure stays in signoff/pending. Near the 2 % band the clamp's current is the amplifier's
+boosted tail, which the meter's cosh law makes small (about 3 nA at 50 mV), so the last tens of
+millivolts go at the load's 1 mV/us. A faster finish needs a discharge set by VOUT's level
+directly, which the design does not have.
+
+## Supply steps (open: line_low_mc, line_high_mc, line_stretch)
+A supply step across the input range moved VOUT by 0.35 to 0.48 V in the review's run.
+- The meter's PB was held to VSS by 216 fF, so after a falling step the follower bias collapsed
+  for about 1 ms and Mo pumped O and G up (line bench at tt: VOUT 1.10 V, and not back 400 us
+  later). Fix: PB referenced to VIN (36 fF), and caps from DI1 and DI2 to VIN (24 fF each), so Mo
+  stays off during the power-up ramp, which the cap to VSS had ensured. A clamp on PB (a copy of
+  its diode against a quarter unit) was tried first: its node slewed on 25 pA and took 300 us.
+- pg_boost's pull-up sensed against PB (P5). Fix: its sense node is an NMOS diode at VSS.
+- VIN caps into the existing sense nodes did nothing: XCfd's 0.8 pF and XCfu's 0.15 pF took the
+  injected current. Fix: a rising-supply path and a falling-supply path with nodes and outputs of
+  their own, and PB in pg_boost referenced to VIN so that the thresholds hold through an edge.
+- After these three changes the nominal runs hold 0.9 to 1.5 V at every corner (fast_hot lowest,
+  0.90 V), but 30 of 90 mismatch samples in the CI run left the window, and the deviation is about
+  0.25 V against the 60 mV aim. A capacitive sense biased at 100 pA needs about 60 mV of its node
+  before it fires, so PG follows only about 75 % of a 10 us edge; the rest reaches the pass.
+
+## Supply dip and start-up hold
+A dip from 2.0 to 1.5 V and back re-armed the start-up hold through XCk, PG was held at VIN for
+about 90 us and VOUT collapsed (fast_hot, review's run; the dip bench at fast_hot reproduced it:
+VOUT 0.15 V 1 ms later). Fix: NBB is pulled down by a wide NB device (a few nA once NB is up, no
+current at rest), more than XCk couples from an edge inside the input range. The dip rows hold at
+every corner and in every mismatch sample of the CI run.
+- The hold then released late: pg_boost's PB, now referenced to VIN with about 0.3 pF of PMOS
+  gate on it, took 1.1 ms to bias at slow_cold, and H only rises on a biased PB. Fix: PB is pulled
+  down while the hold is on and NB is up (XMpu, XMpn): bare start-up at slow_cold 1634 to 785 us.
+  A first cut without XMpn pulled PB down before NB was up, H rose early and the bare start-up
+  overshot to 1.8 V at tt.
+
+## Burst of short wakes
+Eight 1 mA pulses pumped VOUT to 1.70 V at tt: after each wake the pull-up's sense node XU had
+been pulled down by the fall and came back on 100 pA in about 300 us, so the next release went
+uncaught. Fix: a follower on a replica bias (GU) restores XU and XV from below. Nominal runs hold
+at every corner; under mismatch the burst still leaves 0.9 to 1.5 V in some fast_hot samples
+(open: burst_low_mc, burst_high_mc).
+
+## Start-up from an instant supply under mismatch (open: startup_instant_mc)
+The operating points of the wake and start-up benches fell back to ngspice's transient and gave
+VOUT = -0.106 V in three slow_cold samples. Cause: the fallback starts from the sources' value at
+t = 0, and those benches had a ramp in their supply source, so the fallback ran with VIN at 0 V.
+Fix: the supply is dc while the operating points are found and the ramp is put in before the
+transient; the post scripts fail on an operating point outside 1.14 to 1.26 V. A supply that steps
+on in 10 ns started in all 30 slow_cold samples (development bench). In the CI run one slow_cold
+sample (21) of the 1 us start-up did not settle: VOUT overshot to VIN and the discharge and the
+pull-down then fired each other in turn. Halving the discharge settled it but cost the line and
+release rows above; the row stays open.
+
+## "Timestep too small" at node vref
+Runs stopped with "timestep too small" at vref during start-up, after a supply step or a wake
+(V8; in the CI runs of this change up to 19 of 540 samples). vref itself moved less than 0.3 mV
+there. The steps collapsed on fast events of femtofarad nodes (the amplifier's mirror gate D1, the
+booster's and the meter's inner nodes), whose charge is below ngspice's default charge tolerance
+(1e-14 C), so the truncation-error control ignored them. Fix: chgtol = 1e-16 and trtol = 1 in
+[spice] (either alone cleared the cases tried); no run of the CI run stopped.
+
+## Idle current stretch (open)
+One attempt was made while the cells were open: the pull-up's common gate and its two-unit bias
+gave way to a diode sense at one unit, and Iq at tt went from 5.26 to 5.18 nA (`signoff sim
+signoff/reveille_ldo.toml iq --corner tt`, first cut of the new pg_boost). The clamp's replica,
+the supply-edge paths, the restore followers and their bias then added about 0.9 nA: 6.11 nA in
+the CI run. The stretch row stays missed; the binding row (10 nA) holds.
