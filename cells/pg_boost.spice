@@ -18,8 +18,9 @@ XMrd RD RD VSS VSS sg13_hv_nmos w=1u l=4u
 XCgd GD VSS cap_cmim w=8u l=8u
 
 * pull-down sense: coupling cap into a common gate
-* About 0.8 pF. With the threshold below, the pull-down fires once VOUT falls faster than
-* about 0.35 mV/us, so it also catches the 1 mV/us fall through 100 nA after a release.
+* About 0.8 pF. With the threshold below the pull-down fires once about 0.27 nA flows through
+* it, VOUT falling at about 0.3 mV/us (from the sizes), so it also catches the 1 mV/us fall
+* through 100 nA after a release; the clamp below keeps that catch near the operating point.
 XCfd VSENSE XD cap_cmim w=23u l=23u
 * XD sinks: one NB unit and a diode (about 70 pA of the 170 pA idle at tt). A rise of VOUT
 * (start-up, release) lifts XD and turns the common gate off. The diode then drains XD back
@@ -42,8 +43,8 @@ XMcw YD GD XW VSS sg13_hv_nmos w=2.5u l=0.5u
 * pull-down gain: 1:3 PMOS mirror, threshold, NMOS mirror onto PG
 XMpd1 YD YD VIN VIN sg13_hv_pmos w=0.5u l=1u
 XMpm1 ZD YD VIN VIN sg13_hv_pmos w=1.5u l=1u
-* Threshold, 16 NB units: 1.6 nA against about 800 pA of mirror idle, so XMno is off at rest.
-* It fires above about 2 mV/us of VSENSE, well above the decay after a release.
+* Threshold, 16 NB units: 1.6 nA against about 800 pA of mirror idle (XD's and XW's), so XMno is
+* off at rest.
 XMtd ZD NB VSS VSS sg13_hv_nmos w=16u l=4u
 * Output 18 to 21 times the diode at every corner: equal lengths, so the ratio holds with
 * process. A long diode gave 12 at ss and 25 at ff, and fast_hot rang after a release.

@@ -102,8 +102,9 @@ way are in doc/failures.md.
        catch fights the boosted amplifier (40.4 mV of ripple in tt sample 8); a burst of short
        wakes pumps VOUT to 1.7 V.
      - high
-     - The slow catch is gone and the pull-down fires only at a higher rate; a 1/140 pass
-       replica clamps PG's top at about 28 nA of pass current; the clamp's current and a copy of
+     - A 1/140 pass replica clamps PG's top at about 28 nA of pass current, so the pull-down's
+       catch after a release starts near the operating point (its paths are not told apart by
+       rate: it still fires at about 0.3 mV/us); the clamp's current and a copy of
        the pull-up's, mirrored 40 times, discharge VOUT; restore followers keep the pull-up awake
        through a burst.
      - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
@@ -172,7 +173,7 @@ way are in doc/failures.md.
    * - P2
      - A level gate on the booster's pull-down disables it when a wake comes 20 us after a release.
      - high
-     - The fast pull-down is never gated; there is no slow catch path left to gate.
+     - No level gate was added: the pull-down is never gated.
      - rewake, rewake_mc
      - met: {rewake}
    * - P3

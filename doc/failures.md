@@ -104,8 +104,10 @@ recovery relaxed (40.4 mV of ripple in tt sample 8 of the CI run at commit 889e8
 - Attempt 1 (earlier): a higher pull-down threshold, 12 and 16 NB units in place of 9. Worst ripple
   of 30 samples 34 and 42 mV. Not kept.
 - Attempt 2: a top-of-swing clamp on PG (a 1/140 replica of the pass against two NB units) whose
-  current, mirrored 20 times, discharges VOUT while PG is pushed against it; the slow catch path is
-  gone, and the pull-down fires only at a higher rate. `signoff sim` of a development bench at tt:
+  current, mirrored 20 times, discharges VOUT while PG is pushed against it. The pull-down's
+  threshold went from 9 to 16 units, but the supply-fall path added its idle to the same mirror,
+  so it still fires at about 0.3 mV/us (from the sizes); after a release its catch now starts with
+  PG near its light-load level. `signoff sim` of a development bench at tt:
   VOUT 50 us after the release 1.265 V (5.4 % high); the clamp engaged only 25 to 30 us after the
   release, since R slews on 200 pA.
 - Attempt 3: a copy of the pull-up's current into the discharge as well, 40 times, and a lower
