@@ -20,8 +20,8 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The regulator at typical: every bench once at tt, without mismatch
-typical:
+# The regulator at typical: every bench once at tt, without mismatch, on the drawn core's extraction
+typical: gds
 	@for bench in $(BENCHES); do signoff sim signoff/reveille_ldo.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; done
 
 # Block benches at the three corners, outside CI

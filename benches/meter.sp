@@ -20,7 +20,7 @@ Vref vref_src 0 {vref}
 Rref vref_src inn 10meg
 Cref inn 0 10p
 
-* input: swept in dc, stepped in transient
+* input: ramped slowly for the static law, then stepped
 Vinp inp_base 0 {vref}
 Vdelta inp_src inp_base dc 0 pwl(0 0 200u 0 201u {step})
 Rinp inp_src inp 1meg
@@ -47,10 +47,19 @@ let itail_bal_na = i(Vtail)*1e9
 let iq_meter_na = -i(Vddm)*1e9
 print itail_bal_na iq_meter_na
 
-dc Vdelta -0.3 0.3 0.5m
+* The static law as a slow ramp, not a dc sweep: on the extracted meter (the followers' fingers as
+* separate devices) Newton failed at many points of a dc sweep, and every failed point fell back
+* to a 20 ms transient operating point. The ramp first moves dV from 0 to -0.3 V, then sweeps it
+* to +0.3 V at 2 mV/ms, which is quasi-static: on the extracted meter at tt an upward and a
+* downward ramp put the minimum 0.04 mV apart, and the dc sweep of the schematic within 0.01 mV.
+alter @Vdelta[pwl] = [ 0 0 10m -0.3 12m -0.3 312m 0.3 ]
+tran 250u 312m 12m 50u
 let dv = v(inp) - v(inn)
 let i_oabs = i(Vabs)
+linearize dv i_oabs
 wrdata meter_dc.txt dv i_oabs
+* back to the deck's step source
+reset
 
 tran 50n 240u 0 0.2u
 let dv = v(inp) - v(inn)

@@ -21,7 +21,7 @@ rows, and the block rows of signoff/tail_mirror.toml and signoff/error_amp.toml)
 | block | bench | crossing | figure | verdict |
 |---|---|---|---|---|
 | ssf_meter | meter | all but ss_capbcs | min_offset_mv 0.007 to 0.30, rise_ratio 4.12 (ss_hot) to 7.49 (ff_cold) | met (meter_min 10 mV, meter_rise 3) |
-| ssf_meter | meter | ss_capbcs | no figure: the post stopped on "dv is not monotonic over the sweep" (operating points of the dc sweep that fell back to a transient) | not measured, listed in signoff/pending |
+| ssf_meter | meter | ss_capbcs | min_offset_mv 0.10, rise_ratio 6.22 (rerun with the ramped static law, see below) | met (meter_min 10 mV, meter_rise 3) |
 | tail_mirror | tail_mirror_row | all | tail_ratio 4.53 (ff_cold) to 5.19 (fast_hot_low, ff_capwcs) | met (4.35 to 5.45) |
 | error_amp | error_amp_gain | all | gain_db 51.97 (fast_hot_low) to 52.41 (slow_cold_high) | met (46 dB) |
 | pg_boost | boost_step | all | step_min_v 0.935 (fast_hot_low) to 0.989, highest VOUT after a release 1.389 to 1.463 V (ss_hot), rewake_min_v at least 0.937 V | met (0.9 V, 1.5 V) |
@@ -30,6 +30,10 @@ rows, and the block rows of signoff/tail_mirror.toml and signoff/error_amp.toml)
 | regulator | wake | all | step_min_v 0.937 (ss_hot) to 0.989; settle_us 66 to 128 (ss_hot); highest VOUT 1.460 V (ss_hot); startup_us 146 to 408 (ss_capbcs); ripple_mv at most 2.46 | met (0.9 V, 300 us, 1.5 V, 2000 us, 10 mV) |
 | regulator | wake | all | release_50us_pct 1.57 (ss_capbcs) to 7.58 (ss_hot) | missed at every crossing but ss_capbcs, as at the three corners (signoff/pending: release_recovery) |
 
-No block stopped working at a crossing. The meter bench's miss at ss_capbcs is a convergence
-failure of its 1201-point dc sweep, not a figure out of its limit; it is the same cause as the
-meter extraction item in signoff/pending.
+No block stopped working at a crossing. In the first run the meter bench gave no figure at
+ss_capbcs: its 1201-point dc sweep fell back to transient operating points and the post stopped on
+"dv is not monotonic over the sweep". The bench now reads the static law from a slow ramp
+(doc/failures.md, "The meter's static law on the extracted meter"), and that crossing was rerun on
+2026-12-24 with `signoff sim benches/crossings.toml meter --corner ss_capbcs --samples 0` (the
+meter's schematic, as in the rest of this table); the other rows are from the first run, with the dc
+sweep.

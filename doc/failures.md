@@ -97,7 +97,7 @@ From the meter bench and the block benches benches/blocks/tail_range.sp and mete
   above the lv limit), 30 fF from O2 to DI2 (slow_cold settling 343 us), and halving Cb1 and Cg1
   (react_us 2.5 us at fast_hot).
 
-## Recovery after a release (open: release_recovery, ripple_mc)
+## Recovery after a release (open: release_recovery)
 After a 1 mA to 100 nA release PG wound up to VIN and VOUT (about 1.39 V) decayed at 1 mV/us through
 the 100 nA load; pg_boost's slow catch then fought the boosted amplifier, and under mismatch the
 recovery relaxed (40.4 mV of ripple in tt sample 8 of the CI run at commit 889e8e4).
@@ -122,8 +122,13 @@ The best figure stays in signoff/pending. Near the 2 % band the clamp's current 
 boosted tail, which the meter's cosh law makes small (about 3 nA at 50 mV), so the last tens of
 millivolts go at the load's 1 mV/us. A faster finish needs a discharge set by VOUT's level
 directly, which the design does not have.
+In the run with the meter simulated from its extraction (the CI run named in
+doc/design_review.rst) all 90 mismatch plateaus held ripple_mc (8.77 mV at most, slow_cold sample
+18, against 13.5 mV in slow_cold sample 10 with the meter's schematic), and release_recovery was
+3.2 to 6.6 %. The extraction writes the meter's fingers as separate devices, which draw their own
+mismatch, so the samples are not the same ones: the ripple was not mended by that change.
 
-## Supply steps (open: line_low_mc, line_high_mc, line_stretch)
+## Supply steps (open: line_low_mc, line_stretch)
 A supply step across the input range moved VOUT by 0.35 to 0.48 V in the review's run.
 - The meter's PB was held to VSS by 216 fF, so after a falling step the follower bias collapsed
   for about 1 ms and Mo pumped O and G up (line bench at tt: VOUT 1.10 V, and not back 400 us
@@ -138,13 +143,17 @@ A supply step across the input range moved VOUT by 0.35 to 0.48 V in the review'
   0.90 V), but 30 of 90 mismatch samples in the CI run left the window, and the deviation is about
   0.25 V against the 60 mV aim. A capacitive sense biased at 100 pA needs about 60 mV of its node
   before it fires, so PG follows only about 75 % of a 10 us edge; the rest reaches the pass.
+- In the run with the extracted meter 39 of 90 samples fell below 0.9 V and none rose above 1.5 V
+  (line_high_mc met). Part of the low side comes from the charge that a falling edge draws from
+  the bias pin ("Charge drawn from the bias pin" below).
 
 ## Supply dip and start-up hold
 A dip from 2.0 to 1.5 V and back re-armed the start-up hold through XCk, PG was held at VIN for
 about 90 us and VOUT collapsed (fast_hot, review's run; the dip bench at fast_hot reproduced it:
 VOUT 0.15 V 1 ms later). Fix: NBB is pulled down by a wide NB device (a few nA once NB is up, no
-current at rest), more than XCk couples from an edge inside the input range. The dip rows hold at
-every corner and in every mismatch sample of the CI run.
+current at rest), more than XCk couples from an edge inside the input range. The dip rows held at
+every corner and in every mismatch sample of the first CI run of this change; in the run with the
+extracted meter dip_recovery_mc missed in 5 of 90 samples ("Charge drawn from the bias pin").
 - The hold then released late: pg_boost's PB, now referenced to VIN with about 0.3 pF of PMOS
   gate on it, took 1.1 ms to bias at slow_cold, and H only rises on a biased PB. Fix: PB is pulled
   down while the hold is on and NB is up (XMpu, XMpn): bare start-up at slow_cold 1634 to 785 us.
@@ -155,10 +164,11 @@ every corner and in every mismatch sample of the CI run.
 Eight 1 mA pulses pumped VOUT to 1.70 V at tt: after each wake the pull-up's sense node XU had
 been pulled down by the fall and came back on 100 pA in about 300 us, so the next release went
 uncaught. Fix: a follower on a replica bias (GU) restores XU and XV from below. Nominal runs hold
-at every corner; under mismatch the burst still leaves 0.9 to 1.5 V in some fast_hot samples
-(open: burst_low_mc, burst_high_mc).
+at every corner; under mismatch the burst still leaves 0.9 to 1.5 V (open: burst_low_mc,
+burst_high_mc: 23 samples low and 5 high of 90, at all three corners, in the run with the extracted
+meter).
 
-## Start-up from an instant supply under mismatch (open: startup_instant_mc)
+## Start-up from an instant supply under mismatch
 The operating points of the wake and start-up benches fell back to ngspice's transient and gave
 VOUT = -0.106 V in three slow_cold samples. Cause: the fallback starts from the sources' value at
 t = 0, and those benches had a ramp in their supply source, so the fallback ran with VIN at 0 V.
@@ -167,7 +177,40 @@ transient; the post scripts fail on an operating point outside 1.14 to 1.26 V. A
 on in 10 ns started in all 30 slow_cold samples (development bench). In the CI run one slow_cold
 sample (21) of the 1 us start-up did not settle: VOUT overshot to VIN and the discharge and the
 pull-down then fired each other in turn. Halving the discharge settled it but cost the line and
-release rows above; the row stays open.
+release rows above. In the run with the extracted meter every sample settled (1380 us at most,
+slow_cold sample 2); those samples draw their mismatch differently, so the mode seen in sample 21
+was not mended and may come back under another draw.
+
+## Charge drawn from the bias pin by a supply edge (open: line_low, line_low_mc, dip_recovery_mc)
+With the meter simulated from its extraction, the nominal line_low row missed at fast_hot by 1 mV
+(0.8989 V; the meter's schematic gave 0.89997 V in the same bench, `signoff sim ... line --corner
+fast_hot --schematic`). The lowest point is not a supply edge but the 1 mA step at 2.8 ms, at VIN =
+1.5 V, 400 us after the falling edge; the wake bench at fast_hot and VIN = 1.5 V gives 0.937 V for
+the same step. Cause, from ngspice runs by hand of the bench's deck: NB was 0.168 V before that step
+against 0.236 V in the wake bench. The falling edge draws about 50 fC from the IBIAS pin through the
+100 fF that the bench puts across the bias source (architecture.md, "a real picoamp source"); the
+pin node falls, the beta helper XMbh turns off and NB sinks through XMpd. The pin can only be
+restored by the 100 pA of the source less what XMref takes, so NB stays low for hundreds of
+microseconds, and every NB-biased current of the booster with it. With 1 fF in place of 100 fF the
+same deck gave NB 0.236 V and 0.939 V. The same charge, pushed in by the power-up ramp to 2.0 V,
+held VOUT at 1.318 V 1.9 ms after power-up in slow_cold sample 2 of the dip bench, where the first
+dip is measured against that value (3.73 %); with 1 fF the same sample settled to 1.201 V and gave
+1.07 %. Any bias input fed only by its source needs about q / IBIAS = 500 us to restore 50 fC, so the
+fix is a path that restores the pin node without taking current from it at rest, or a smaller
+capacitance between the bias source and VIN; neither is built yet.
+
+## The meter's static law on the extracted meter
+With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
+gmin stepping and source stepping at point after point, and each failed point fell back to a 20 ms
+transient operating point; the bench ran past 30 minutes. ngspice runs by hand of that bench's deck
+at tt found the cause in the numerics, not in the drawing: the schematic failed the same way once
+the followers' four fingers and the difference devices' two were written as separate devices, and
+removing the junction areas, the wire capacitance, the dummies or `pre_layout=0` from the
+extraction each left the failure in place. The same sweep on the schematic had given no figure at
+the ss_capbcs crossing. Fix: the bench reads the static law from a ramp of dV at 2 mV/ms, which is
+quasi-static: on the extracted meter at tt an upward and a downward ramp put the minimum 0.04 mV
+apart, 0.006 mV from the schematic's dc sweep, and the rise ratio within 0.1 %. The ramp takes
+about 2.3 minutes at tt on one core.
 
 ## "Timestep too small" at node vref
 Runs stopped with "timestep too small" at vref during start-up, after a supply step or a wake
