@@ -25,32 +25,32 @@ way are in doc/failures.md.
      - high
      - pg_boost, a coupled push-pull booster on PG; bootstrap caps in the meter.
      - step_min, step_min_mc; meter.react_us
-     - met: {step_min}
+     - met: 0.969 / 0.985 / 0.942 V (tt / slow_cold / fast_hot); at least 0.934 V in 90 mismatch samples
    * - DR2
      - A fixed cascode bias caps the PG pull-up, so VOUT overshoots at a release and at start-up.
      - high
      - VCP from a copy of the adaptive tail; the booster's pull-up half.
      - func_window, window_mc
-     - met: highest VOUT {window_high}
+     - met: highest VOUT 1.440 V (fast_hot); 1.473 V at most in 90 mismatch samples
    * - DR3
      - The pass device has no on/off window at the real PG swing (1 mA at slow_cold, 100 nA at
        fast_hot).
      - high
      - Pass L = 0.6 um, W = 560 um; PG and the tail node printed at both loads.
      - dc.pg_v, dc.vcs_v; dropout
-     - met: dropout {dropout}
+     - met: dropout 137 / 142 / 139 mV
    * - DR4
      - The divider's tap is a GOhm node, which puts a pole inside the loop.
      - medium
      - cap_cmim from VSENSE to FB of three times FB's capacitance to VSS.
      - pm
-     - met: {pm}
+     - met: 61.7 / 64.9 / 55.9 deg at 100 nA, 88 to 89 deg at 1 mA
    * - DR5
      - No Cc fits the UGF window with a tail set by leakage.
      - medium
      - Balance tail set from IBIAS (offset meter), Cc 1.9 pF.
      - stb.ugf_hz
-     - met: {ugf}
+     - met: 1.51 / 1.48 / 1.72 kHz at 100 nA
    * - DR6
      - A boosted loop at 100 nA rings after start-up and release.
      - medium
@@ -66,9 +66,9 @@ way are in doc/failures.md.
    * - DR8
      - The meter's minimum cannot be placed on a flat curve with the default ABSTOL.
      - low
-     - ABSTOL 1e-16, 0.5 mV grid, parabola through log I.
+     - ABSTOL 1e-16, a slow ramp of dV read on a 0.5 mV grid, parabola through log I.
      - meter_min; tests/test_measure.py
-     - met: {meter_min}
+     - met: 0.024 mV at tt, rise ratio 5.77
    * - R1
      - A second wake-up soon after a release starts with PG at VIN, and the single-step bench
        never shows it.
@@ -76,7 +76,7 @@ way are in doc/failures.md.
      - The rewake bench; PG stops at the clamp after a release (V1), and the fast pull-down is
        never gated.
      - rewake, rewake_mc
-     - met: {rewake}
+     - met: at least 0.940 V nominal and 0.928 V in 90 mismatch samples
    * - R2
      - The start-up bench drives the bias pin at VIN = 0, which hides an output overvoltage while
        the bias is not up.
@@ -84,7 +84,7 @@ way are in doc/failures.md.
      - Bias source with compliance in every bench; a start-up with no capacitance across it; PG
        held at VIN until NB is up.
      - startup_bare, startup_bare_window, startup_bare_mc, startup_window_mc
-     - met: {startup_bare}
+     - met: 559 / 761 / 128 us, at most 1.274 V; at most 1224 us and 1.295 V in 90 mismatch samples
    * - R3
      - A common-gate booster idling at 0.1 nA turns on only after the whole allowed droop.
      - high
@@ -96,7 +96,7 @@ way are in doc/failures.md.
      - medium
      - The 2 % band is centred on the DC operating point at 1 mA of the same corner.
      - step_settle; tests/test_post.py
-     - met: {settle}
+     - met: 96 / 98 / 87 us; at most 141 us in 90 mismatch samples
    * - V1
      - After 1 mA to 100 nA, PG winds up to VIN and VOUT decays at 1 mV/us; the booster's slow
        catch fights the boosted amplifier (40.4 mV of ripple in tt sample 8); a burst of short
@@ -108,8 +108,8 @@ way are in doc/failures.md.
        the pull-up's, mirrored 40 times, discharge VOUT; restore followers keep the pull-up awake
        through a burst.
      - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
-     - ripple met nominally, {ripple_mc}; release_recovery open ({release}); burst nominal met,
-       {burst_mc}
+     - ripple met nominally, ripple_mc met in all 90 mismatch samples (8.77 mV at most); release_recovery open (3.2 to 6.6 %); burst nominal met,
+       burst_low_mc and burst_high_mc open (23 and 5 of 90 samples outside)
    * - V2
      - A supply step across the input range reaches VOUT almost one for one (0.35 to 0.48 V,
        1.67 V at fast_hot); PG does not follow VIN, and the pull-up senses against PB.
@@ -118,7 +118,10 @@ way are in doc/failures.md.
        own, each from about 33 fF into mirrors onto PG; PB in the meter and in pg_boost referenced
        to VIN; PG's added capacitance to ground about 20 fF.
      - benches/line.sp: line_low, line_high, line_stretch and the _mc rows; pm at fast_hot
-     - nominal met ({line}); {line_mc}; stretch missed ({line_dev})
+     - line_high met (1.454 V at most); line_low missed at fast_hot (0.8989 V: the load step
+       400 us after a falling edge, with NB low from the charge drawn from the bias pin,
+       doc/failures.md), met at tt and slow_cold; line_high_mc met (1.491 V); line_low_mc open
+       (39 of 90 samples below 0.9 V); stretch missed (223 to 253 mV)
    * - V3
      - The amplifier's tail device and its ratioed diode sit in two cells; a transistor joins two
        ports as a wire.
@@ -126,21 +129,21 @@ way are in doc/failures.md.
      - The tail device is in tail_mirror (port TAIL), drawn in one row with the four diode units;
        the wire device is gone.
      - signoff/tail_mirror.toml (tail_ratio); meter bench reads the tail at TAIL
-     - met: tail_ratio {tail_ratio}
+     - met: tail_ratio 4.58 / 4.82 / 5.19 on the extraction
    * - V4
      - iq read on a moving output at slow_cold (1.2060 V against 1.2004 V at the DC point).
      - medium
      - iq is read over the last 200 us only within 1 mV of the corner's operating point (the run
        fails otherwise); gmin = 1e-15 everywhere.
      - iq.iq_settle_mv; tests/test_post.py (test_iq, test_iq_on_a_moving_output)
-     - met: {iq_settle}
+     - met: VOUT within 0.025 mV of the operating point at every corner
    * - V5
      - No bench reads the voltage across the IP's lv devices (1.6 V in the model cards).
      - medium
      - reveille/stress.py walks the simulated netlist and prints lv_max_v in the wake, start-up,
        line and dip benches.
      - lv_stress rows and their _mc rows; tests/test_stress.py
-     - met: {lv}
+     - met: at most 1.04 V nominal and 1.26 V in 90 mismatch samples (start-up, fast_hot)
    * - V6
      - The on-chip picoamp bias was planned beyond the specification.
      - medium
@@ -154,7 +157,10 @@ way are in doc/failures.md.
      - NBB pulled down by a wide NB device once NB is up, so only a power-up holds PG; PB pulled
        down while the hold is on, so the hold ends as soon as the bias is up.
      - benches/dip.sp: dip_low, dip_recovery and the _mc rows
-     - met: {dip}. A collapse below the input range was not simulated.
+     - dip_low met (0.996 V at least, 0.963 V in 90 mismatch samples); dip_recovery met
+       nominally (1.49 % at most); dip_recovery_mc open (5 of 90 samples, the worst 3.73 %:
+       doc/failures.md, charge drawn from the bias pin). A collapse below the input range was
+       not simulated.
    * - V8
      - Operating points fell back to a transient from VIN = 0 (VOUT = -0.106 V in three slow_cold
        samples); runs stopped with "timestep too small" at vref.
@@ -163,19 +169,19 @@ way are in doc/failures.md.
        start-up from a 1 us supply; chgtol = 1e-16 and trtol = 1 for the femtofarad nodes.
      - startup_instant, startup_instant_mc, startup_mc; tests/test_post.py
        (test_unregulated_reference_fails)
-     - no run stopped; {instant}
+     - no run stopped; startup_instant 559 / 853 / 136 us, and every mismatch sample settled (1380 us at most)
    * - P1
      - Capacitance from PG to VIN costs phase margin (two Cc cost 17 degrees at fast_hot).
      - high
      - PG follows VIN actively through the supply paths; no capacitance added from PG to VIN.
      - pm at fast_hot
-     - met: {pm_fast_hot}
+     - met: 55.9 deg at 100 nA
    * - P2
      - A level gate on the booster's pull-down disables it when a wake comes 20 us after a release.
      - high
      - No level gate was added: the pull-down is never gated.
      - rewake, rewake_mc
-     - met: {rewake}
+     - met: at least 0.940 V nominal and 0.928 V in 90 mismatch samples
    * - P3
      - The step model with the static meter law settles about 40 % late.
      - medium
@@ -198,4 +204,13 @@ way are in doc/failures.md.
 The run
 -------
 
-{run}
+The figures above come from the CI run of 2026-12-24 at commit 99ebabe: `.ci/run` on a clean clone
+beside the project, with an empty HOME, 36 minutes on 8 cores. It ran `signoff run` on the four
+configurations of signoff/: error_amp, ssf_meter and tail_mirror gave SIGNOFF PASS (DRC, LVS and
+their block rows on the extraction; error_amp's planted layout fault was caught by LVS), and reveille_ldo gave SIGNOFF OPEN, 45 of 52 spec items
+passed, everything that failed listed in signoff/pending, the planted circuit fault caught. In that
+run ssf_meter, tail_mirror and error_amp are simulated from their extraction in every bench of the
+regulator, and pass_stage, pg_boost and fb_divider from their schematics. Each _mc row judges every
+one of 30 mismatch samples at each of the three corners (90 in all); the dc rows are mean and three
+sigma of 30 samples. Figures printed by a bench but judged by no row (stb.ugf_hz,
+iq.iq_settle_mv) are read from that run's logs under build/signoff/reveille_ldo/spec/.

@@ -188,7 +188,7 @@ fast_hot --schematic`). The lowest point is not a supply edge but the 1 mA step 
 1.5 V, 400 us after the falling edge; the wake bench at fast_hot and VIN = 1.5 V gives 0.937 V for
 the same step. Cause, from ngspice runs by hand of the bench's deck: NB was 0.168 V before that step
 against 0.236 V in the wake bench. The falling edge draws about 50 fC from the IBIAS pin through the
-100 fF that the bench puts across the bias source (architecture.md, "a real picoamp source"); the
+100 fF that the benches put across the bias source, beside its 1 TOhm (a real picoamp source); the
 pin node falls, the beta helper XMbh turns off and NB sinks through XMpd. The pin can only be
 restored by the 100 pA of the source less what XMref takes, so NB stays low for hundreds of
 microseconds, and every NB-biased current of the booster with it. With 1 fF in place of 100 fF the
@@ -197,7 +197,12 @@ held VOUT at 1.318 V 1.9 ms after power-up in slow_cold sample 2 of the dip benc
 dip is measured against that value (3.73 %); with 1 fF the same sample settled to 1.201 V and gave
 1.07 %. Any bias input fed only by its source needs about q / IBIAS = 500 us to restore 50 fC, so the
 fix is a path that restores the pin node without taking current from it at rest, or a smaller
-capacitance between the bias source and VIN; neither is built yet.
+capacitance between the bias source and VIN. A clamp from VIN onto the pin was considered, by
+reading, and not built: at 100 pA its gate would have to sit within tens of millivolts of the pin's
+level, set by a replica, and any leak of it at fast_hot adds to IBIAS. The on-chip divider of the
+plan (pa-divider) feeds IBIAS from inside the IP, so its output's capacitance to VIN is the
+design's own, and its nanoamp IREF pin restores about ten times faster per femtofarad than the
+100 pA pin; the row stays open until then.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
