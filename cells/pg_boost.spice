@@ -1,13 +1,6 @@
 * pg_boost: capacitively coupled push-pull slew booster on the pass gate
 .subckt pg_boost VIN VSS VSENSE VOUT PG NB
 
-* NB held against the bias pin: a supply edge moves charge through the bias source's capacitance
-* to VIN (about 50 fC for 0.5 V across 100 fF), which only its 100 pA restores. The beta helper
-* then lets NB sink through its diode load for hundreds of microseconds (68 mV low 400 us after a
-* falling edge at fast_hot, and every NB-biased current with it). About 1 pF here: 1 mA step after
-* a falling edge at fast_hot 0.899 to 0.923 V. 2 pF slowed the wake's settling at slow_cold to 279 us.
-XCnb NB VSS cap_cmim w=26u l=26u
-
 * PMOS bias diode, one NB unit
 XMbn PB NB VSS VSS sg13_hv_nmos w=1u l=4u
 XMpb PB PB VIN VIN sg13_hv_pmos w=1u l=4u

@@ -203,6 +203,16 @@ level, set by a replica, and any leak of it at fast_hot adds to IBIAS. The on-ch
 plan (pa-divider) feeds IBIAS from inside the IP, so its output's capacitance to VIN is the
 design's own, and its nanoamp IREF pin restores about ten times faster per femtofarad than the
 100 pA pin; the row stays open until then.
+- Attempt 1: about 1 pF (cap_cmim 26 x 26 um) from NB to VSS in pg_boost, to slow NB's fall.
+  Single benches (`signoff sim`, no mismatch): the 1 mA step after the falling edge at fast_hot went
+  from 0.899 to 0.923 V, and the line bench's lowest VOUT to 0.948 / 0.952 V at tt / slow_cold;
+  2 pF slowed the wake's settling at slow_cold to 279 us. In the CI run on a clean clone at commit
+  7d7abb6 the line rows were met in every nominal run and in all 90 mismatch samples, but ripple_mc
+  missed in 4 of 180 plateaus (148 mV in slow_cold sample 16: after the release VOUT stayed between
+  1.25 and 1.42 V, the discharge and the pull-up firing in turn), burst_low_mc in 20 of 90 samples
+  (0.691 V), burst_high_mc in 8 (1.575 V) and dip_recovery_mc in 11 (9.0 %). With NB slower, the
+  booster's NB-biased thresholds also recover slower from the disturbances of a release or a wake.
+  Not kept.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
