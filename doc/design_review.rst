@@ -25,7 +25,8 @@ way are in doc/failures.md.
      - high
      - pg_boost, a coupled push-pull booster on PG; bootstrap caps in the meter.
      - step_min, step_min_mc; meter.react_us
-     - met: 0.969 / 0.985 / 0.942 V (tt / slow_cold / fast_hot); at least 0.934 V in 90 mismatch samples
+     - met: 0.969 / 0.985 / 0.942 V (tt / slow_cold / fast_hot); at least 0.934 V in 90
+       mismatch samples
    * - DR2
      - A fixed cascode bias caps the PG pull-up, so VOUT overshoots at a release and at start-up.
      - high
@@ -84,7 +85,8 @@ way are in doc/failures.md.
      - Bias source with compliance in every bench; a start-up with no capacitance across it; PG
        held at VIN until NB is up.
      - startup_bare, startup_bare_window, startup_bare_mc, startup_window_mc
-     - met: 559 / 761 / 128 us, at most 1.274 V; at most 1224 us and 1.295 V in 90 mismatch samples
+     - met: 559 / 761 / 128 us, at most 1.274 V; at most 1224 us and 1.295 V in 90 mismatch
+       samples
    * - R3
      - A common-gate booster idling at 0.1 nA turns on only after the whole allowed droop.
      - high
@@ -108,8 +110,9 @@ way are in doc/failures.md.
        the pull-up's, mirrored 40 times, discharge VOUT; restore followers keep the pull-up awake
        through a burst.
      - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
-     - ripple met nominally, ripple_mc met in all 90 mismatch samples (8.77 mV at most); release_recovery open (3.2 to 6.6 %); burst nominal met,
-       burst_low_mc and burst_high_mc open (23 and 5 of 90 samples outside)
+     - ripple met nominally, ripple_mc met in all 90 mismatch samples (8.77 mV at most);
+       release_recovery open (3.2 to 6.6 %); burst nominal met, burst_low_mc and burst_high_mc
+       open (23 and 5 of 90 samples outside)
    * - V2
      - A supply step across the input range reaches VOUT almost one for one (0.35 to 0.48 V,
        1.67 V at fast_hot); PG does not follow VIN, and the pull-up senses against PB.
@@ -169,7 +172,8 @@ way are in doc/failures.md.
        start-up from a 1 us supply; chgtol = 1e-16 and trtol = 1 for the femtofarad nodes.
      - startup_instant, startup_instant_mc, startup_mc; tests/test_post.py
        (test_unregulated_reference_fails)
-     - no run stopped; startup_instant 559 / 853 / 136 us, and every mismatch sample settled (1380 us at most)
+     - no run stopped; startup_instant 559 / 853 / 136 us, and every mismatch sample settled
+       (1380 us at most)
    * - P1
      - Capacitance from PG to VIN costs phase margin (two Cc cost 17 degrees at fast_hot).
      - high
@@ -207,10 +211,15 @@ The run
 The figures above come from the CI run of 2026-12-24 at commit 99ebabe: `.ci/run` on a clean clone
 beside the project, with an empty HOME, 36 minutes on 8 cores. It ran `signoff run` on the four
 configurations of signoff/: error_amp, ssf_meter and tail_mirror gave SIGNOFF PASS (DRC, LVS and
-their block rows on the extraction; error_amp's planted layout fault was caught by LVS), and reveille_ldo gave SIGNOFF OPEN, 45 of 52 spec items
-passed, everything that failed listed in signoff/pending, the planted circuit fault caught. In that
-run ssf_meter, tail_mirror and error_amp are simulated from their extraction in every bench of the
-regulator, and pass_stage, pg_boost and fb_divider from their schematics. Each _mc row judges every
-one of 30 mismatch samples at each of the three corners (90 in all); the dc rows are mean and three
-sigma of 30 samples. Figures printed by a bench but judged by no row (stb.ugf_hz,
-iq.iq_settle_mv) are read from that run's logs under build/signoff/reveille_ldo/spec/.
+their block rows on the extraction; error_amp's planted layout fault was caught by LVS), and
+reveille_ldo gave SIGNOFF OPEN, 45 of 52 spec items passed, everything that failed listed in
+signoff/pending, the planted circuit fault caught. In that run ssf_meter, tail_mirror and error_amp
+are simulated from their extraction in every bench of the regulator, and pass_stage, pg_boost and
+fb_divider from their schematics. Each _mc row judges every one of 30 mismatch samples at each of
+the three corners (90 in all); the dc rows are mean and three sigma of 30 samples. Figures printed
+by a bench but judged by no row (stb.ugf_hz, iq.iq_settle_mv) are read from that run's logs under
+build/signoff/reveille_ldo/spec/.
+
+A second CI run on a clean clone at commit f397773 (the same circuits and benches; the docs and the
+pending list's wording changed) took 34 minutes and gave the same verdicts and the same values.csv,
+value for value.
