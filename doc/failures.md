@@ -210,9 +210,9 @@ design's own, and its nanoamp IREF pin restores about ten times faster per femto
   7d7abb6 the line rows were met in every nominal run and in all 90 mismatch samples, but ripple_mc
   missed in 4 of 180 plateaus (148 mV in slow_cold sample 16: after the release VOUT stayed between
   1.25 and 1.42 V, the discharge and the pull-up firing in turn), burst_low_mc in 20 of 90 samples
-  (0.691 V), burst_high_mc in 8 (1.575 V) and dip_recovery_mc in 11 (9.0 %). With NB slower, the
-  booster's NB-biased thresholds also recover slower from the disturbances of a release or a wake.
-  Not kept.
+  (0.691 V), burst_high_mc in 8 (1.575 V) and dip_recovery_mc in 11 (9.0 %). The likely cause, not
+  simulated on its own: with NB slower, the booster's NB-biased thresholds also recover slower
+  from the disturbances of a release or a wake. Not kept.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
