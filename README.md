@@ -50,9 +50,10 @@ simulated from its schematic (here always the three cells that are not drawn, be
 core), "configured" where every cell of the bench is simulated as the configuration names it (the
 meter bench: the three drawn blocks, all from their extraction). The dc rows are mean minus or plus
 three sigma of 30 mismatch samples at VIN = 1.5 and 2.0 V; each _mc row judges every one of 30
-mismatch samples at each corner, and holds only if all of them do. Rows without a corner are stated at tt alone. Rows that miss are
-in signoff/pending with their reasons; the blocks' own rows (signoff/ssf_meter.toml,
-tail_mirror.toml, error_amp.toml) are met on the extraction in the same run.
+mismatch samples at each corner, and holds only if all of them do. Rows without a corner are stated
+at tt alone. Rows that miss are in signoff/pending with their reasons; the blocks' own rows
+(signoff/ssf_meter.toml, tail_mirror.toml, error_amp.toml) are met on the extraction in the same
+run.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
