@@ -408,3 +408,18 @@ def reaction_time(time, dv, current, level):
     j = int(reached[0])
     u = (level - i[j - 1]) / (i[j] - i[j - 1])
     return float(_at(t, j - 1, u) - start)
+
+
+# Supply ramps
+
+def first_reach(time, signal, level):
+    """Time at which the signal first reaches level from below, linearly interpolated."""
+    _check_time(time)
+    reached = np.flatnonzero(signal >= level)
+    if reached.size == 0:
+        raise MeasureError(f"the signal never reaches {level:g} (highest {signal.max():g})")
+    k = int(reached[0])
+    if k == 0:
+        raise MeasureError(f"the signal is already at {level:g} when the record starts")
+    u = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
+    return float(_at(time, k - 1, u))

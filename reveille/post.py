@@ -96,7 +96,7 @@ def stb(folder, env):
     return lines
 
 
-def wake(folder, env):
+def _wake(folder):
     path = folder / "wake.txt"
     table = measure.read_table(path, ("time", "vout", "iload", "vin"))
     vref_light = _regulated("wake_vref_light", measure.read_log_value(folder / "run.log", "wake_vref_light"))
@@ -125,10 +125,14 @@ def wake(folder, env):
         lines.append("note: startup_us: not settled before the load rose; the value is a lower bound")
     lines += [_line("ripple_mv", value * MV) for value in ripples]
     lines.append(_line("release_50us_pct", abs(recovered / vref_light - 1) * 100))
-    return lines + _stress(folder)
+    return lines
 
 
-def startup(folder, env):
+def wake(folder, env):
+    return _wake(folder) + _stress(folder)
+
+
+def _startups(folder):
     vref = _regulated("startup_vref", measure.read_log_value(folder / "run.log", "startup_vref"))
     lines = []
     for name, supply in (("startup.txt", "bare"), ("instant.txt", "instant")):
@@ -141,7 +145,11 @@ def startup(folder, env):
         if not settled:
             lines.append(f"note: {supply}_startup_us: not settled by the end of the run; the value is a lower bound")
         lines.append(_line(f"{supply}_max_v", vout.max()))
-    return lines + _stress(folder, ("lv.txt", "lv_instant.txt"))
+    return lines
+
+
+def startup(folder, env):
+    return _startups(folder) + _stress(folder, ("lv.txt", "lv_instant.txt"))
 
 
 def dropout(folder, env):
@@ -184,7 +192,41 @@ def meter(folder, env):
             _line("mid10_mv", (left + right) / 2 * MV), _line("react_us", max(reactions) * US)]
 
 
-BENCHES = {"lv": lv, "iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter}
+# On-chip bias
+
+# IOUT's start-up is timed from VIN reaching the bottom of the input range
+PA_SUPPLY_V = 1.5
+PA_IOUT_BAND = 0.1
+
+
+def pa_startup(folder, env):
+    iout_op = measure.read_log_value(folder / "run.log", "pa_iout_op")
+    path = folder / "pa_startup.txt"
+    table = measure.read_table(path, ("time", "iout", "vin"))
+    time, iout = table["time"], table["iout"]
+    with _about(path):
+        if not iout_op > 0:
+            raise MeasureError(f"pa_iout_op = {iout_op:g} A: the divider sources no current into the pin")
+        start = measure.first_reach(time, table["vin"], PA_SUPPLY_V)
+        settle, settled = measure.settling_time(time, iout, start, float(time[-1]), iout_op, PA_IOUT_BAND)
+    lines = [_line("iout_settle_us", settle * US)]
+    if not settled:
+        lines.append("note: iout_settle_us: not within the band by the end of the run; the value is a lower bound")
+    return lines
+
+
+# The on-chip top's benches print the same figures as wake and startup, without the lv stress:
+# its nets sit one instance deeper than benches/lv_nodes.inc names them.
+def pa_wake(folder, env):
+    return _wake(folder)
+
+
+def pa_top_startup(folder, env):
+    return _startups(folder)
+
+
+BENCHES = {"lv": lv, "iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter,
+           "pa_startup": pa_startup, "pa_wake": pa_wake, "pa_top_startup": pa_top_startup}
 
 
 def main(argv=None, env=None):

@@ -1,0 +1,35 @@
+* Reveille-LDO with the on-chip bias: start-up and one wake cycle, 100 nA, 1 mA from 2.5 ms,
+* 100 nA from 3.0 ms
+.include ../cells/reveille_ldo_pa.spice
+.include pa_sources.inc
+
+* dc only while the operating points are found, ramped before the transient (as in wake.sp)
+Vsup vin 0 dc {vdd}
+Ciref iref_sink 0 100f
+Xdut vin vout vsense vref iref 0 reveille_ldo_pa
+Rwire vout vsense 1
+Cload vout 0 100p
+.nodeset v(vout)=1.2 v(vsense)=1.2 v(xdut.xregulator.fb)=0.9
+
+* load: 100 nA plus a step of 999.9 uA with 10 us edges, drawing nothing at 0 V as logic does
+Vstep step 0 dc 0 PWL(0 0 2.5m 0 2.51m 1 3.0m 1 3.01m 0)
+Bload vout 0 I = (100n + 999.9u*V(step))*0.5*(1 + tanh((V(vout) - 0.15)/40m))
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+save vout vin step
+
+* 2 % references: operating points at both loads, the heavy one by continuation from the light
+dc Vstep 0 1 10m
+let wake_vref_light = vout[0]
+let wake_vref_heavy = vout[100]
+print wake_vref_light wake_vref_heavy
+
+let vdd_v = vin[0]
+alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
+tran 50n 3.6m 0 1u
+let iload = 100n + 999.9u*v(step)
+wrdata wake.txt vout iload vin
+.endc
