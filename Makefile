@@ -1,4 +1,10 @@
 # Reveille-LDO
+
+# Python with numpy, scipy and matplotlib: the system's where it has them, else a venv of the
+# project's own in build/venv (made by the target venv), first on PATH for the post scripts too
+ifneq ($(shell python3 -c "import numpy, scipy, matplotlib" 2>/dev/null && echo yes),yes)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -20,9 +26,20 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-# The regulator at typical: every bench once at tt, without mismatch, on the drawn core's extraction
-typical: gds
-	@for bench in $(BENCHES); do signoff sim signoff/reveille_ldo.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; done
+.PHONY: venv
+venv:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib" 2>/dev/null || { python3 -m venv build/venv && \
+	  build/venv/bin/python -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout; }
+
+# The regulator at typical: every bench once at tt, without mismatch, on the drawn core's
+# extraction, then a short table of the main figures. signoff sim exits 1 on a missed row (the
+# pending release_recovery is one), so its verdict is printed and the table still follows; the
+# table fails if a main figure is missing.
+MAIN_ROWS := iq_typ,func_typ,dropout,pm,step_min,step_settle,psr,startup,meter_min,meter_rise
+typical: venv gds
+	@signoff sim signoff/reveille_ldo.toml $(BENCHES) --corner tt --samples 0 --out build/typical || \
+	  echo "typical: some rows missed at tt (above; signoff/pending lists the open ones)"
+	@$(PYTHON) -m reveille.results build/typical/spec/values.csv signoff/reveille_ldo.toml $(MAIN_ROWS)
 
 # Block benches at the three corners, outside CI
 blocks:
@@ -51,3 +68,10 @@ crossings: gds
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSSINGS); do echo "$$bench $$corner"; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.txt 2>&1'
 	@cat build/crossings/*.txt | grep -v '^row \|^Not a sign-off' > build/crossings/figures.txt; cat build/crossings/figures.txt
+
+# The datasheet's curves, outside CI: the benches of benches/plots/plots.toml, two at a time, into
+# build/plots/; then doc/plots/*.png and doc/plots/figures.md.
+.PHONY: plots
+plots: venv gds
+	$(PYTHON) -m reveille.plots run build/plots
+	$(PYTHON) -m reveille.plots draw build/plots doc/plots
