@@ -66,3 +66,37 @@ def test_garbled_values_file(cases, old, new, message):
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     assert results.main([str(tmp_path / "none.csv"), str(CASES / "config.toml")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_only_keeps_the_named_rows_in_their_given_order():
+    lines = results.table(CASES / "values.csv", CASES / "config.toml", ["noise", "gain"]).splitlines()
+    assert [line.split("|")[1].strip() for line in lines[2:]] == ["noise", "gain"]
+
+
+def test_only_fails_on_a_row_with_no_figure():
+    with pytest.raises(ResultsError, match="no figure for ripple"):
+        results.table(CASES / "values.csv", CASES / "config.toml", ["gain", "ripple"])
+
+
+def drawn_table():
+    return results.table(CASES / "drawn_values.csv", CASES / "drawn.toml")
+
+
+def test_source_of_each_row():
+    text = drawn_table()
+    assert row(text, "gain")[-1] == "extracted"
+    assert row(text, "noise")[-1] == "extracted + schematic"
+    assert row(text, "agree")[-1] == "model"
+
+
+def test_source_without_a_layout_is_the_schematic():
+    assert row(make_table(), "gain")[-1] == "schematic"
+
+
+def test_bench_that_reaches_no_drawn_cell_is_schematic():
+    assert row(drawn_table(), "window (stretch)")[-1] == "schematic"
+
+
+def test_corner_read_before_a_comma():
+    assert row(drawn_table(), "window (stretch)")[3:6] == ["", "1.25 .. 1.5", ""]
+    assert row(drawn_table(), "agree")[3:6] == ["12.5", "20", ""]

@@ -1,0 +1,263 @@
+# Reveille-LDO datasheet
+
+Reveille-LDO is a 1.2 V capacitor-less linear regulator for the always-on retention domain of a
+microcontroller on IHP SG13G2. It runs from 1.5 to 2.0 V, supplies 100 nA to 1 mA of logic load
+with only the domain's 100 pF of on-chip decoupling, and draws about 6 nA itself. Its error
+amplifier idles at a 2 nA tail. A super-source-follower meter measures the absolute difference
+between feedback and reference and raises that tail only while the two differ, so a wake-up from
+sleep is caught without paying for it in sleep current. The design follows Pereira-Rial et al.,
+"An 11 mA Capacitor-Less LDO With 3.08 nA Quiescent Current and SSF-Based Adaptive Biasing"
+(IEEE TCAS-II, 2022), carried from 180 nm CMOS to SG13G2 with the changes listed below.
+
+Features:
+
+- 6.1 nA quiescent current at 1.8 V, 27 C, including the feedback divider and the bias.
+- 1.2 V within 1.14 to 1.26 V over load, supply, corners and mismatch, before trim.
+- Stable from 100 nA to 1 mA on 100 pF alone: 56 to 65 degrees of phase margin at 100 nA.
+- A 100 nA to 1 mA wake step with 10 us edges stays above 0.93 V and settles within 2 % in
+  under 100 us nominally, 141 us at worst over mismatch.
+- 140 mV dropout at 1 mA.
+- Two versions: `reveille_ldo` takes a 100 pA bias current at its IBIAS pin; `reveille_ldo_pa`
+  divides an 800 pA chip bias down to that 100 pA on chip.
+
+All figures in this datasheet are from ngspice 45 on the kit's models. Each names the run that
+made it and whether the circuit was the schematic, the extracted layout or the Python model.
+The drawn core (ssf_meter, tail_mirror, error_amp) is simulated from its extraction in every
+regulator bench; pass_stage, pg_boost, fb_divider and pa_divider are not drawn and are simulated
+from their schematics, with the kit's junction areas and estimated wire loads.
+
+## Pins
+
+| pin | reveille_ldo | reveille_ldo_pa |
+|---|---|---|
+| VIN | supply, 1.5 to 2.0 V | same |
+| VOUT | regulated output, 1.2 V, 100 nA to 1 mA | same |
+| VSENSE | Kelvin sense of VOUT, tied to it at the load | same |
+| VREF | 0.9 V reference, filtered (10 MOhm, 10 pF in the benches) | same |
+| IBIAS | 100 pA bias current, sourced into the pin from VIN's side | (internal) |
+| IREF | (none) | 800 pA bias current, sunk out of the pin to VSS |
+| VSS | ground | same |
+
+## Block diagram
+
+```
+ VIN ──┬──────────────┬───────────────┬──────────────────┬────────────────┐
+ IBIAS─┤ ssf_meter    │ tail_mirror   │ error_amp        │ pass_stage     │
+       │ two SSFs,    │ IOUT → lv     │ hv NMOS pair,    │ hv PMOS pass,  │
+ VREF ─┤ offset Mdiff ├─►diode, tail ─TAIL─► pair source │ Cc PG→VOUT     ├──► VOUT, 100 pF
+ FB ───┤ pair         │ copy → VCP ───► cascoded PMOS ──PG──►             │
+       │        NB ───┼───────────────┼─► pg_boost: VSENSE and VIN edges into pull-down and
+       │              │               │   pull-up on PG, a pass-replica clamp on PG that
+       │              │               │   discharges VOUT, the power-up hold of PG
+       │  fb_divider: four diode PMOS VSENSE→VSS, tapped three up (FB = 0.75 VSENSE)
+ VSS ──┴──────────────────────────────────────────────────────── VSENSE ◄── VOUT (Kelvin)
+
+ reveille_ldo_pa:  IREF (800 pA) ──► pa_divider (R-2R ladder, ÷8) ──► IBIAS (100 pA)
+```
+
+| block | what it does |
+|---|---|
+| ssf_meter | Two super source followers on FB and VREF, each offset by a PMOS diode at a copy of IBIAS; the difference pair between them gives I = 4·IBIAS·cosh(0.8·ΔV/nUT), about 0.5 nA at balance. Also makes NB, the bias of everything else. |
+| tail_mirror | Sets the amplifier's tail at four times the meter's output (2 nA at balance), and the cascode bias VCP from a copy of it. |
+| error_amp | hv NMOS input pair, cascoded PMOS mirror load; PG swings to within about 0.2 V of VIN. |
+| pass_stage | hv PMOS pass device, W = 560 um, L = 0.6 um, and a 1.9 pF cap_cmim Miller capacitor from PG to VOUT. |
+| pg_boost | Capacitively coupled slew booster on PG: a pull-down for a falling VSENSE (wake), a pull-up for a rising one (release), two supply-edge paths so PG follows VIN, a clamp on PG's top swing whose current discharges an overshoot of VOUT, and the power-up hold of PG. No current flows in its outputs at rest. |
+| fb_divider | Four diode-connected lv PMOS from VSENSE to VSS, tapped three up (beta = 0.75, 0.4 nA at tt), with cap_cmim compensation of the tap. |
+| pa_divider | Only in reveille_ldo_pa: divides IREF by 8 in an R-2R ladder of equal hv PMOS units, after Bult and Geelen ("An inherently linear and compact MOST-only current division technique", IEEE JSSC, 1992). |
+
+## Operation
+
+At rest FB equals VREF, the meter sits at its minimum and the amplifier runs on 2 nA. The loop's
+unity-gain frequency is then about 1.5 kHz, set by that tail and the 1.9 pF Miller capacitor.
+When a 1 mA load arrives, VOUT falls faster than any nanoamp amplifier can follow. pg_boost's
+pull-down sees the fall through a 0.8 pF coupling cap and pulls PG down within about a
+microsecond. Meanwhile the meter sees FB leave VREF and raises the tail by a decade per 100 mV or
+so, and the loop then settles on the boosted amplifier. A release works the other way round. The
+pull-up lifts PG, the clamp stops PG where the pass would carry about 28 nA, and the clamp's
+excess current, mirrored 40 times, discharges VOUT's overshoot.
+
+At power-up the hold in pg_boost keeps PG at VIN until the bias is up, so VOUT rises once, under
+control of the loop. A supply dip inside the input range does not re-arm the hold.
+
+## Electrical characteristics
+
+VIN = 1.5 to 2.0 V, 100 pF on VOUT, VREF = 0.9 V behind 10 MOhm and 10 pF, IBIAS = 100 pA with
+1 TOhm and 100 fF across its source, corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, passives
+wcs) and fast_hot (ff, 2.0 V, 70 C, passives bcs). "Min" and "max" are over the three corners;
+"mc" figures are over 30 mismatch samples at each corner (90 in all). Unless a line says
+otherwise, every figure is from the CI run at commit 5124a8a (`.ci/run` on a clean clone,
+signoff's values table build/signoff/reveille_ldo/spec/values.csv), on the extracted core with the
+other cells' schematics.
+
+| parameter | conditions | min | typ (tt) | max | unit | source |
+|---|---|---|---|---|---|---|
+| Quiescent current | 100 nA load, incl. divider and bias | 5.44 | 6.11 | 10.5 | nA | extracted core |
+| Quiescent current, on-chip bias | reveille_ldo_pa, incl. IREF | | 7.61 | | nA | extracted core |
+| Output voltage | 100 nA to 1 mA, VIN 1.5 and 2.0 V, mean ± 3 sigma of 30 samples | 1.186 | 1.200 | 1.214 | V | extracted core |
+| Load regulation | 100 nA to 1 mA | -2.13 | -1.65 | -1.58 | mV | extracted core, plots run |
+| Dropout | 1 mA, VOUT down 2 % | 137 | 137 | 142 | mV | extracted core |
+| Phase margin | 100 nA | 55.9 | 61.7 | 64.9 | deg | extracted core |
+| Phase margin | 1 mA | | 88.2 | | deg | extracted core, plots run |
+| Unity-gain frequency | 100 nA | 1.48 | 1.51 | 1.72 | kHz | extracted core |
+| Supply rejection | 10 Hz, 100 nA | 44.5 | 44.5 | 46.2 | dB | extracted core |
+| Lowest VOUT, wake step | 100 nA to 1 mA, 10 us edges | 0.942 | 0.969 | 0.985 | V | extracted core |
+| Lowest VOUT, wake step, mc | | 0.934 | | | V | extracted core |
+| Settling to 2 %, wake step | | 87 | 96 | 98 | us | extracted core |
+| Settling to 2 %, wake step, mc | | | | 141 | us | extracted core |
+| Highest VOUT, release | 1 mA to 100 nA | | 1.42 | 1.44 | V | extracted core |
+| VOUT 50 us after a release | from the operating point | 3.2 | 4.3 | 6.6 | % | extracted core (unmet, see limits) |
+| Start-up | VIN ramp 0 to VIN in 100 us, to 2 % | 167 | 177 | 478 | us | extracted core |
+| Start-up, bare bias source | no capacitance across IBIAS | 128 | 559 | 761 | us | extracted core |
+| Supply step | 1.5 to 2.0 V and back, 10 us edges, 100 nA and 1 mA: VOUT range | 0.899 | | 1.454 | V | extracted core (low side unmet at fast_hot) |
+| Meter minimum offset | meter bench, tt | | 0.024 | | mV | extracted core |
+| Meter rise ratio | I(±100 mV) / I(min), tt | | 5.77 | | | extracted core |
+| Voltage on lv devices | any terminal pair, every transient | | | 1.26 | V | extracted core |
+| pa_divider: IOUT / (IREF/8) | mean ± 3 sigma of 30 samples | -5.8 | +0.7 | +7.2 | % | schematic |
+| pa_divider: IOUT settled to 10 % | after VIN reaches 1.5 V, slow_cold | | | 60 | us | schematic |
+| Sigma of VOUT | 30 mismatch samples, dc bench | 4.12 | 4.15 | 4.16 | mV | extracted core |
+| Model: 2 % settling, wake step | model against the transistors' run in the same command | 10.7 | 10.7 | 24.4 | % | model |
+| Model: sigma of VOUT | DC error budget from 30 block samples of divider and amplifier | 5.79 | 5.80 | 5.81 | mV | model |
+| Model: output noise | 1 Hz to 100 kHz | 116.7 | 118.9 | 142.9 | uV rms | model |
+| Output noise | `.noise` of the whole regulator, 1 Hz to 100 kHz | 122.9 | 126.3 | 142.0 | uV rms | extracted core |
+
+ngspice's devices are silent in a transient analysis, so the two noise figures above, from
+`.noise` runs, are the only noise record of the design. The model's figure shapes the blocks'
+noise (the reference filter, the amplifier's input-referred noise and the divider) by the closed
+loop; the last line is a `.noise` run of the whole regulator in the same command.
+
+The model (reveille/model.py) is fitted at each corner from block runs of that corner: the
+meter's law and its lag, the amplifier's output current against its input and tail, the pass
+device's I(VSG, VSD) and capacitances, and pg_boost's pull-down and pull-up from ramps of VSENSE.
+Its step lands within 11 % of the transistors' settling time at tt (105 against 95 us) and within
+25 % at the other corners; it recovers 7 to 11 mV slower than the transistors between 20 and 80 us
+after the step. Its DC budget predicts a sigma of 5.8 mV at VOUT, 1.28 mV from the divider and
+5.66 mV from the amplifier, against 4.15 mV in the dc bench's 30 samples of the whole regulator.
+The model overestimates it by about 40 %, more than the roughly 13 % spread of a 30-sample sigma;
+the cause was not traced.
+
+## Typical curves
+
+All at tt unless the caption names the corners, from `make plots` (reveille/plots.py);
+doc/plots/figures.md names the command, commit and date of each run and lists the figures read
+off each curve.
+
+![Load regulation](plots/load_regulation.png)
+
+Load regulation at the three corners: VOUT moves by about 2 mV from 100 nA to 1 mA.
+
+![Supply rejection](plots/psr.png)
+
+Supply rejection at 100 nA: about 45 dB at 10 Hz, falling to 0 dB near the loop's 2 kHz
+crossover, where a supply edge reaches VOUT almost one for one. pg_boost's supply-edge paths
+make PG follow most of a 10 us edge; the rest is the supply-step figure above.
+
+![Loop gain](plots/loop_gain.png)
+
+Loop gain at 100 nA and 1 mA (Tian's method at VSENSE).
+
+![Load step and release](plots/load_step.png)
+
+The wake cycle: 100 nA to 1 mA at 2.5 ms and back at 3.0 ms, 10 us edges.
+
+![Line step](plots/line_step.png)
+
+Supply steps 1.5 to 2.0 V and back at 100 nA and 1 mA, and a release 100 us after a rising step.
+
+![Start-up](plots/startup.png)
+
+Start-up from VIN = 0, ramped in 100 us, 100 nA load.
+
+![Meter law](plots/meter_law.png)
+
+The meter's law at the three corners: the amplifier's tail (four times the meter's output)
+against FB − VREF, from a 2 mV/ms ramp of FB on the extracted meter and mirror. At slow_cold the
+boost for FB below VREF levels off beyond about −150 mV at 37 nA; the wake step at slow_cold still
+holds 0.985 V, since pg_boost catches the first microseconds.
+
+Drawn core (KLayout, from the kit's PCells):
+
+| ssf_meter, 48.4 × 33.2 um | tail_mirror, 25.5 × 31.5 um | error_amp, 36.9 × 13.2 um |
+|---|---|---|
+| ![ssf_meter](plots/layout_ssf_meter.png) | ![tail_mirror](plots/layout_tail_mirror.png) | ![error_amp](plots/layout_error_amp.png) |
+
+## The value of the adaptive tail
+
+The published design shows its meter against an amplifier with a constant bias of the same idle
+current. The same wake step at tt, three ways (`make plots`, benches/plots/wake_fixed.sp and
+wake_meter.sp, which wire the cells themselves; the product has no such switch):
+
+| variant | lowest VOUT | 2 % settling | highest VOUT after the release |
+|---|---|---|---|
+| (a) the meter's output replaced by a fixed 0.40 nA, its balance value; no pg_boost | 0.484 V | not within 500 us | 1.63 V |
+| (b) the meter in place, no pg_boost | 0.711 V | 11 us | 1.76 V |
+| (c) the whole regulator | 0.969 V | 96 us | 1.42 V |
+
+![Constant bias against the meter](plots/technique.png)
+
+With a constant tail of 1.6 nA (four times 0.40 nA) PG slews at about 1 mV/us (the tail over
+the 1.9 pF Miller capacitor), and VOUT is still recovering 500 us later. The meter alone brings VOUT back within 11 us, but only after a 0.49 V droop and with a
+0.56 V overshoot at the release, both outside the 0.9 to 1.5 V window. pg_boost holds both edges
+inside it. In (c) VOUT first stops near 1.1 V and then creeps back over about 100 us, so the whole
+regulator settles later than (b); the cause was not traced.
+
+## Integration notes
+
+- **VSENSE** is a Kelvin sense. Tie it to VOUT at the load, not at the regulator, so the wire's
+  IR drop is regulated out. The divider draws 0.4 nA from it (5 nA at fast_hot).
+- **VREF** must come from a filtered nanopower reference. The benches use 10 MOhm and 10 pF,
+  and the meter's bootstrap caps and the amplifier's gate load the pin.
+- **IBIAS** needs 100 pA sourced from VIN's side with a real compliance: in the operating point
+  the pin sits at 0.52 V (fast_hot) to 1.01 V (slow_cold). A source with capacitance to VIN loses
+  charge on every supply edge: 100 fF across it, as the benches have, holds NB about 70 mV low
+  for a few hundred microseconds after a falling edge, which causes the supply-step miss listed
+  under the limits. Prefer reveille_ldo_pa where the chip has a nanoamp bias.
+- **IREF** (reveille_ldo_pa) takes 800 pA sunk to VSS, with at least 0.15 V of compliance at the
+  pin's side. Its level is about one PMOS VSG below VIN.
+- **Minimum load** is 100 nA. PG's clamp stops PG where the pass carries about 28 nA (from the
+  sizes), so a load below that lets VOUT drift up; loads below 100 nA were not simulated.
+- **Decoupling** is the domain's 100 pF on VOUT. More capacitance lowers the output pole and the
+  phase margin at 100 nA; it has not been simulated above 100 pF.
+
+## Changes from the published design
+
+| change | why |
+|---|---|
+| NMOS input pair and a cascoded PMOS mirror load (published: PMOS pair) | The pass gate must rise to within about 0.2 V of VIN at 2.0 V, fast_hot, to turn the 560 um pass device off at 100 nA; an NMOS pair with a PMOS load reaches it. |
+| hv devices wherever VIN reaches; lv only where no terminal pair can see it: the meter's offset diodes and difference pair, the tail mirror's diode, tail device and copy stack, and the divider | VIN reaches 2.0 V, above the 1.6 V that lv devices take across any terminal pair; every transient bench prints the highest lv voltage (1.26 V at most). |
+| The meter's offset form: each Mdiff gate one lv PMOS diode (at a copy of IBIAS) below the other follower's output | In the published floor form the balance current is Mdiff's zero-VSG leakage, which spans more than three decades over these corners and gave no boost at slow_cold. The offset sets the balance tail from IBIAS (2 nA). |
+| pg_boost, a capacitively coupled booster on PG | A 10 us step of 1 mA on 100 pF takes VOUT down by 0.3 V within a microsecond, before a nanoamp meter can act (constant tail: 0.48 V; meter alone: 0.71 V). |
+| Release mends in pg_boost: a clamp on PG's top swing from a 1/140 pass replica, whose current and the pull-up's, mirrored 40 times, discharge VOUT | After a release PG wound up to VIN and VOUT decayed at 1 mV/us through the 100 nA load; a burst of wakes then pumped VOUT to 1.7 V. |
+| Supply-step mends: the booster's sense nodes referenced to VSS, and two coupled paths that make PG follow a supply edge | A sense node referenced to a VIN-following bias read a falling supply as a rising output and cut the pass at 1 mA. |
+| Start-up helpers: the power-up hold of PG, armed only by a power-up; a pull-down of the meter's G1 until its follower is in range | Without them VOUT overshot to VIN at power-up; the first hold also fired on supply dips inside the range. |
+| Four-diode divider at beta = 0.75 with cap_cmim compensation (published: beta = 0.5) | 0.9 V reference for 1.2 V; the GOhm tap would otherwise put a pole inside the loop. |
+| The tail device beside its input diode in tail_mirror | The 4:1 ratio must match in layout, so both are in one row, interdigitated. |
+| Cc = 1.9 pF for 100 pF of load (published: 77 fF for 10 pF) | Sets the unity-gain frequency with the 2 nA tail and keeps the output pole above it. |
+| On-chip bias: an R-2R ladder (÷8) instead of a 1:N mirror | A 100 pA output from a 1:N mirror of picoamp devices would not hold ±10 %; the ladder holds ±7.2 % at 3 sigma with 40 um² units. |
+
+## Limits
+
+These rows of the project's sign-off are not met in the CI run named above. Each is listed in
+signoff/pending with its reason, and doc/failures.md records the attempts.
+
+| row | limit | best figure (slow_cold / tt / fast_hot) | attempts recorded |
+|---|---|---|---|
+| release_recovery: VOUT 50 us after a 1 mA to 100 nA release | within 2 % | 3.2 / 4.3 / 6.6 % | three |
+| line_low: lowest VOUT through supply steps | 0.9 V | 0.926 / 0.914 / 0.899 V | four; 0.941 V at fast_hot with the on-chip bias (pa_line_low) |
+| line_low_mc: as line_low, 30 samples a corner | 0.9 V | 39 of 90 samples below, lowest 0.864 V | two |
+| burst_low_mc: lowest VOUT through eight 1 mA wakes, 30 samples a corner | 0.9 V | 23 of 90 below, lowest 0.818 V | three |
+| burst_high_mc: highest VOUT through that burst | 1.5 V | 5 of 90 above, highest 1.547 V | none aimed at it alone |
+| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 5 of 90 outside, at most 3.73 % | one |
+
+Stretch rows, which gate nothing, also miss: quiescent current 6.11 nA against 5 nA; supply-step
+deviation 223 to 253 mV against 60 mV; pa_divider's spread 7.2 % at 3 sigma against 3 % (a
+larger unit fails the 300 us start-up of its output); the model's agreement 10.7 to 24.4 %
+against 10 %.
+
+The low side of the supply-step and burst rows and the release recovery come from one trade in
+pg_boost: a pull-up strong enough to catch the overshoot after a release keeps pushing PG against
+its clamp after VOUT is back, and the clamp's current then discharges VOUT below regulation.
+A weaker pull-up fixes the burst and the line bench's low side but lifts the overshoot above
+1.5 V (doc/failures.md, burst of short wakes). With the bench's bias source, a falling supply edge
+also draws about 50 fC from the IBIAS pin through the 100 fF across the source, which holds NB
+low for hundreds of microseconds. With the on-chip bias NB is back within about 200 us of the
+edge, before the bench's 1 mA step, and the same supply steps hold 0.941 V at fast_hot.
