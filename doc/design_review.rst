@@ -148,11 +148,21 @@ way are in doc/failures.md.
      - lv_stress rows and their _mc rows; tests/test_stress.py
      - met: at most 1.04 V nominal and 1.26 V in 90 mismatch samples (start-up, fast_hot)
    * - V6
-     - The on-chip picoamp bias was planned beyond the specification.
+     - The on-chip picoamp bias was planned beyond the specification: a 100 pA output from a 1:N
+       mirror of picoamp devices would not hold the balance tail's ±25 %.
      - medium
-     - Part of the plan (pa_divider).
-     - not built
-     - open (signoff/pending: pa-divider)
+     - pa_divider: an R-2R ladder of equal hv PMOS units (40 um² each) on one gate bus divides an
+       800 pA IREF by 8; a start-up pull-down opens the bus after a power-up ramp.
+       reveille_ldo_pa wires it to IBIAS, and reveille_ldo keeps its IBIAS pin.
+     - pa_ratio, pa_ratio_mc, pa_compliance, pa_iout_startup; on the on-chip top pa_iq_typ,
+       pa_func, pa_step_min, pa_startup_bare, pa_startup_bare_window
+     - met: IOUT against IREF/8 -5.8 to +7.2 % at 3 sigma of 30 samples a corner, +0.65 to
+       +1.07 % nominal; compliance 0.05 to 0.10 %; IOUT settled 60 us after VIN reaches 1.5 V
+       at slow_cold. On the on-chip top: Iq 7.61 nA at tt, VOUT 1.198 to 1.201 V, wake step
+       0.942 V at least, bare start-up 741 us at most. A second reading of the cell with scratch
+       runs found start-up, compliance (1 % loss only above 1.38 V at slow_cold, against the pin's
+       1.01 V), leakage at fast_hot (+0.17 % into IOUT) and the ladder's split sound. The
+       on-chip top was run without mismatch.
    * - V7
      - A supply dip re-arms the start-up hold through XCk and VOUT collapses at fast_hot; a
        collapsed output comes back on the 2 nA balance tail.
@@ -189,15 +199,42 @@ way are in doc/failures.md.
    * - P3
      - The step model with the static meter law settles about 40 % late.
      - medium
-     - A booster state and the meter's transient response in the model.
-     - not built
-     - open (signoff/pending: model)
+     - reveille/model.py has a state for pg_boost's pull-down and pull-up (laws fitted from 250 mV
+       ramps of VSENSE at 0.3 to 1000 mV/us) and a first-order lag on the meter's law (fitted
+       from its steps), beside VOUT and PG.
+     - model bench at the three corners: model_settle (tt), model_settle_corners,
+       model_settle_stretch (stretch); tests/test_model.py
+     - met: 10.7 % at tt (105 against 95 us), 23.0 % at slow_cold, 24.4 % at fast_hot; the
+       10 % stretch missed at every corner
    * - P4
      - ±3 % at 3 sigma makes the picoamp divider too large to start.
      - medium
-     - Row ±10 % at 3 sigma, ±3 % a stretch.
-     - not built
-     - open (signoff/pending: pa-divider)
+     - Row ±10 % at 3 sigma, ±3 % a stretch. The ladder's units are hv, not lv behind an hv
+       cascode as planned: every unit has its source or bulk on VIN, and a sourced IREF at the
+       ladder's foot would need its input between 1.17 and 1.25 V at slow_cold (from the pin's
+       operating point; not simulated).
+     - pa_ratio_mc, pa_ratio_stretch (stretch), pa_iout_startup; doc/failures.md (on-chip
+       picoamp bias)
+     - ±10 % met (7.2 % at most); the ±3 % stretch missed: three attempts in doc/failures.md
+       (160 um² units: 369 us start-up; 360 um²: 879 us)
+   * - V6a
+     - Second reading of pa_divider (it departs from the plan: hv units, no cascode): the on-chip
+       top was started only from a ramp, and no bench stepped its supply.
+     - low
+     - pa_top_startup also starts from a 1 us supply; pa_line runs the line bench's supply steps
+       on the on-chip top with 100 fF across the IREF source.
+     - pa_startup_instant, pa_startup_instant_window, pa_line_low, pa_line_high
+     - met: 1 us start-up 120 / 332 / 78 us (tt / slow_cold / fast_hot), highest 1.378 V;
+       supply steps 0.941 to 1.405 V. Without mismatch.
+   * - V6b
+     - A rising supply edge of 1 us or faster couples 25 nA through pa_divider's XCk and turns the
+       start-up pull-down on briefly: IOUT up to 9.3 % high at fast_hot, back within 10 % in 12 us.
+       The benches' 5 and 10 us edges move K by 16 to 18 mV and nothing happens.
+     - low
+     - None: the input range's supply edges are 5 us or slower. A smaller XCk or a wider XMk if
+       faster edges matter.
+     - the reading's runs only (scratch decks, not in the project)
+     - open, accepted
    * - P5
      - pg_boost's pull-up reads a supply edge as an output edge.
      - high
@@ -208,18 +245,18 @@ way are in doc/failures.md.
 The run
 -------
 
-The figures above come from the CI run of 2026-12-24 at commit 99ebabe: `.ci/run` on a clean clone
-beside the project, with an empty HOME, 36 minutes on 8 cores. It ran `signoff run` on the four
-configurations of signoff/: error_amp, ssf_meter and tail_mirror gave SIGNOFF PASS (DRC, LVS and
-their block rows on the extraction; error_amp's planted layout fault was caught by LVS), and
-reveille_ldo gave SIGNOFF OPEN, 45 of 52 spec items passed, everything that failed listed in
-signoff/pending, the planted circuit fault caught. In that run ssf_meter, tail_mirror and error_amp
-are simulated from their extraction in every bench of the regulator, and pass_stage, pg_boost and
-fb_divider from their schematics. Each _mc row judges every one of 30 mismatch samples at each of
-the three corners (90 in all); the dc rows are mean and three sigma of 30 samples. Figures printed
-by a bench but judged by no row (stb.ugf_hz, iq.iq_settle_mv) are read from that run's logs under
-build/signoff/reveille_ldo/spec/.
-
-A second CI run on a clean clone at commit f397773 (the same circuits and benches; the docs and the
-pending list's wording changed) took 34 minutes and gave the same verdicts and the same values.csv,
-value for value.
+The figures above come from the CI run of 2026-12-24 at commit 5124a8a: `.ci/run` on a clean
+clone beside the project, with an empty HOME, 45 minutes on 8 cores. It ran `signoff run`
+on the four configurations of signoff/: error_amp, ssf_meter and tail_mirror gave SIGNOFF PASS
+(DRC, LVS and their block rows on the extraction; error_amp's planted layout fault was caught by
+LVS), and reveille_ldo gave SIGNOFF OPEN, 63 of 69 spec items passed, everything that failed listed
+in signoff/pending, both planted circuit faults caught (the Miller capacitor by pm, pg_boost's
+pull-down threshold by model_boost_offset). In that run ssf_meter, tail_mirror and error_amp are
+simulated from their extraction in every bench of the regulator, and pass_stage, pg_boost,
+fb_divider and pa_divider from their schematics. Each _mc row judges every one of 30 mismatch
+samples at each of the three corners (90 in all); the dc rows and pa_ratio_mc are mean and three
+sigma of 30 samples. Figures printed by a bench but judged by no row (stb.ugf_hz, iq.iq_settle_mv,
+the model bench's sigma and noise figures) are read from that run's logs under
+build/signoff/reveille_ldo/spec/. The circuits of the regulator are those of the CI runs at 99ebabe
+and f397773, which gave the same values for every row they share; a CI run at 5b6bb58 gave the
+same values.csv as 5124a8a, value for value.

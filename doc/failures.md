@@ -168,6 +168,27 @@ at every corner; under mismatch the burst still leaves 0.9 to 1.5 V (open: burst
 burst_high_mc: 23 samples low and 5 high of 90, at all three corners, in the run with the extracted
 meter).
 
+The low side, from slow_cold sample 14 (0.818 V) rerun in a copy of the checkout with pg_boost's
+nodes saved: after each release the pull-up stays on for about 40 us while ZU recovers, PG is
+pushed against the top-of-swing clamp, and the clamp's node R slews down on its 200 pA for about
+25 us. The clamp then takes the pull-up's current into DS just as VOUT comes back to 1.2 V, and
+XMdis sinks about 1 mA (VOUT falls at 10 mV/us at 100 nA of load) until the next wake arrives with
+VOUT 0.15 V low. Each pulse starts lower than the one before. Three attempts, each with `signoff
+sim signoff/reveille_ldo.toml burst --corner slow_cold --samples 30` in a copy (7 of 30 samples
+below 0.9 V as the cell is):
+- Attempt 1: the clamp's replica XMrep at half its width (the clamp at about 14 nA): 6 of 30,
+  0.824 V. Not kept.
+- Attempt 2: the pull-up's threshold XMtu at 12 units in place of 8, so the pull-up ends sooner:
+  2 of 30, 0.873 V; nominal line_low met at every corner (0.902 V at fast_hot), but
+  release_recovery rose to 5.6 / 4.3 / 8.3 % and line_high at fast_hot to 1.471 V. Not kept.
+- Attempt 3: XMtu at 16 units: every slow_cold sample held (0.906 V), the model bench still agreed
+  (8.2 to 22.2 %), and line_low_mc fell to 18 of 90 samples (0.879 V), but line_high_mc, met as the
+  cell is, then missed in 13 of 90 samples (1.549 V, fast_hot sample 10: less pull-up, more
+  overshoot at the release after a rising supply step). Not kept.
+A weaker pull-up trades the burst's low side and the line bench's low side against the overshoot
+after a release; the discharge would need to follow VOUT's level rather than the clamp's late
+current to escape that trade.
+
 ## Start-up from an instant supply under mismatch
 The operating points of the wake and start-up benches fell back to ngspice's transient and gave
 VOUT = -0.106 V in three slow_cold samples. Cause: the fallback starts from the sources' value at
@@ -213,6 +234,16 @@ design's own, and its nanoamp IREF pin restores about ten times faster per femto
   (0.691 V), burst_high_mc in 8 (1.575 V) and dip_recovery_mc in 11 (9.0 %). The likely cause, not
   simulated on its own: with NB slower, the booster's NB-biased thresholds also recover slower
   from the disturbances of a release or a wake. Not kept.
+- Attempts 2 and 3: XMpd, the beta helper's load on NB, at half and at twice its current (w=1u
+  l=8u, and w=2u l=4u), in a copy of the checkout with the meter's schematic (`signoff sim
+  signoff/reveille_ldo.toml line --corner fast_hot --samples 0 --schematic`, against 0.89997 V
+  with the cell as it is): 0.8788 V and 0.8922 V. The lighter load lets NB fall more slowly but
+  also brings it back more slowly once the pin recovers; the heavier one pulls it down faster. Not
+  kept.
+- Attempt 4: twice the supply-fall path's coupling cap XCvd (w=6.8u, about 68 fF) in pg_boost, so
+  that PG follows more of the falling edge, on the extracted core (the same command without
+  `--schematic`, against 0.8989 V): the falling edge at 1 mA gave 1.114 V in place of 1.077 V,
+  but the 1 mA step 400 us later fell to 0.8759 V. Not kept.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
@@ -241,3 +272,46 @@ gave way to a diode sense at one unit, and Iq at tt went from 5.26 to 5.18 nA (`
 signoff/reveille_ldo.toml iq --corner tt`, first cut of the new pg_boost). The clamp's replica,
 the supply-edge paths, the restore followers and their bias then added about 0.9 nA: 6.11 nA in
 the CI run. The stretch row stays missed; the binding row (10 nA) holds.
+
+## On-chip picoamp bias (pa_divider)
+From `signoff sim signoff/reveille_ldo.toml pa_startup` (and the other pa benches) at the three
+corners, the divider from its schematic.
+- **Gate bus lifted by the power-up ramp.** In the first cut IOUT was 0.38 pA 120 us after the
+  ramp at slow_cold, 6.9 pA at 600 us and 100.7 pA only at 1 ms. Cause: the units' gate
+  capacitance to their bulk (VIN) lifts IREF with the ramp, and only the 800 pA sink pulls it
+  about 0.6 V back down. Fix: a start-up pull-down (XCk lifts K, XMs pulls IREF down through it);
+  the first stage's dump runs through a sense diode XMsn whose copy XMk then holds K at VSS, so no
+  current flows at rest. IOUT now settles in 60 us at slow_cold.
+- **1 pF from IREF to VIN, tried and dropped.** In a supply-step deck at fast_hot it halved the
+  ladder's VSG drop on a falling edge (47 to 26 mV; IOUT's lowest 12 pA in place of 1 pA), but IOUT
+  recovered more slowly afterwards and its start-up at slow_cold went from 60 to 187 us.
+- **±3 % (the stretch row pa_ratio_stretch) unmet.** The bus's time constant C·nUT/IREF sets the
+  start-up, so no unit size meets both ±3 % at 3 sigma and 300 us at this IREF. Three attempts
+  at slow_cold, 30 samples each: 40 um² units (kept), sigma 2.17 %, start-up 60 us; 160 um²
+  (w=8u l=20u), samples −2.0 to 2.8 % but start-up 369 us; 360 um² (w=12u l=30u), −1.07 to 2.1 %,
+  start-up 879 us.
+
+## The model's step response
+From `signoff sim signoff/reveille_ldo.toml model` at the three corners while the model was built.
+- **Booster saturated too low.** The first pg_boost block runs were 100 mV ramps of VSENSE at up to
+  100 mV/us, and the common gate needs about 175 mV of fall on XD before it conducts fully, so the
+  fitted pull-down saturated at 53 nA where the transistors pull several microamps; the model
+  drooped to 0.77 V against 1.08 V at tt. Fix: 250 mV ramps at up to 1 V/us (a wake droops about
+  120 mV in 0.5 us).
+- **Drift after the step.** The fitted booster outputs gave about 5 nA into PG at rest, and the
+  model's VOUT drifted to 1.27 V by 490 us (settling 300 us against 95 us). Fix: the booster
+  currents enter the state equations relative to their rest value.
+- **Booster output law.** A fit on linear current put the knee wrong; a fit on log current gave
+  129 us (36 % at tt) with the saturation at 0.77 uA, below the 16.6 uA of the block run. Fix: the
+  saturation is bounded above 1.5 times the largest current seen: 105.6 us, 11 %.
+- **Amplifier offsets at slow_cold.** The 30 amplifier samples' tails take about 1 ms to come up,
+  so the ramp's output current crossed zero twice. Fix: a 10 ms hold at the first input value
+  before each ramp.
+- **Booster idle at slow_cold read as 0.9 uA.** PG was held at VIN - 0.4 V, above the light-load
+  level, where the top-of-swing clamp acts. Fix: PG is held where the fitted pass law carries
+  100 nA (fast_hot then went from 26.0 to 24.4 %).
+- Open: the model recovers 7 to 11 mV slower than the transistors between 20 and 80 us, and
+  agrees within 23 and 24.4 % at slow_cold and fast_hot. A single lag on the meter's law is the
+  likeliest cause: its step runs show a jump of 2.2 to 4.4 nA within 1 us (the bootstrap caps)
+  and then about 10 us to the rest, which one time constant cannot follow.
+
