@@ -112,7 +112,9 @@ way are in doc/failures.md.
      - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
      - ripple met nominally, ripple_mc met in all 90 mismatch samples (8.77 mV at most);
        release_recovery open (3.2 to 6.6 %); burst nominal met, burst_low_mc and burst_high_mc
-       open (23 and 5 of 90 samples outside)
+       open (23 and 5 of 90 samples outside). The high side is the discharge firing the
+       pull-down; holding the pull-down off during the discharge (three attempts,
+       doc/failures.md) left 1 of 90 above but 34 of 90 below, and was not kept
    * - V2
      - A supply step across the input range reaches VOUT almost one for one (0.35 to 0.48 V,
        1.67 V at fast_hot); PG does not follow VIN, and the pull-up senses against PB.
@@ -124,7 +126,9 @@ way are in doc/failures.md.
      - line_high met (1.454 V at most); line_low missed at fast_hot (0.8989 V: the load step
        400 us after a falling edge, with NB low from the charge drawn from the bias pin,
        doc/failures.md), met at tt and slow_cold; line_high_mc met (1.491 V); line_low_mc open
-       (39 of 90 samples below 0.9 V); stretch missed (223 to 253 mV)
+       (39 of 90 samples below 0.9 V); stretch missed (223 to 253 mV). A pump that gives the
+       bias pin its charge back met line_low at every corner and left 2 to 13 of 90 samples
+       below, but made dip_recovery or dip_low_mc miss; not kept (doc/failures.md)
    * - V3
      - The amplifier's tail device and its ratioed diode sit in two cells; a transistor joins two
        ports as a wire.
@@ -171,9 +175,10 @@ way are in doc/failures.md.
        down while the hold is on, so the hold ends as soon as the bias is up.
      - benches/dip.sp: dip_low, dip_recovery and the _mc rows
      - dip_low met (0.996 V at least, 0.963 V in 90 mismatch samples); dip_recovery met
-       nominally (1.49 % at most); dip_recovery_mc open (5 of 90 samples, the worst 3.73 %:
-       doc/failures.md, charge drawn from the bias pin). A collapse below the input range was
-       not simulated.
+       nominally (1.49 % at most); dip_recovery_mc open (5 of 90 samples, the worst 3.73 %,
+       where VOUT still bounces from the power-up with pg_boost's discharge and pull-down firing
+       in turn: doc/failures.md, three attempts). A collapse below the input range was not
+       simulated.
    * - V8
      - Operating points fell back to a transient from VIN = 0 (VOUT = -0.106 V in three slow_cold
        samples); runs stopped with "timestep too small" at vref.

@@ -242,11 +242,11 @@ signoff/pending with its reason, and doc/failures.md records the attempts.
 | row | limit | best figure (slow_cold / tt / fast_hot) | attempts recorded |
 |---|---|---|---|
 | release_recovery: VOUT 50 us after a 1 mA to 100 nA release | within 2 % | 3.2 / 4.3 / 6.6 % | three |
-| line_low: lowest VOUT through supply steps | 0.9 V | 0.926 / 0.914 / 0.899 V | four; 0.941 V at fast_hot with the on-chip bias (pa_line_low) |
-| line_low_mc: as line_low, 30 samples a corner | 0.9 V | 39 of 90 samples below, lowest 0.864 V | two |
+| line_low: lowest VOUT through supply steps | 0.9 V | 0.926 / 0.914 / 0.899 V | five; 0.941 V at fast_hot with the on-chip bias (pa_line_low) |
+| line_low_mc: as line_low, 30 samples a corner | 0.9 V | 39 of 90 samples below, lowest 0.864 V | three |
 | burst_low_mc: lowest VOUT through eight 1 mA wakes, 30 samples a corner | 0.9 V | 23 of 90 below, lowest 0.818 V | three |
-| burst_high_mc: highest VOUT through that burst | 1.5 V | 5 of 90 above, highest 1.547 V | none aimed at it alone |
-| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 5 of 90 outside, at most 3.73 % | one |
+| burst_high_mc: highest VOUT through that burst | 1.5 V | 5 of 90 above, highest 1.547 V | three |
+| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 5 of 90 outside, at most 3.73 % | three |
 
 Stretch rows, which gate nothing, also miss: quiescent current 6.11 nA against 5 nA; supply-step
 deviation 223 to 253 mV against 60 mV; pa_divider's spread 7.2 % at 3 sigma against 3 % (a
@@ -261,3 +261,12 @@ A weaker pull-up fixes the burst and the line bench's low side but lifts the ove
 also draws about 50 fC from the IBIAS pin through the 100 fF across the source, which holds NB
 low for hundreds of microseconds. With the on-chip bias NB is back within about 200 us of the
 edge, before the bench's 1 mA step, and the same supply steps hold 0.941 V at fast_hot.
+
+Two mends were built and simulated but are not in the design (doc/failures.md). A pump that
+gives the IBIAS pin back the charge a falling supply edge draws met line_low at every corner and
+left as few as 2 of 90 line samples below 0.9 V, but the supply dip's rising edge then met a full
+pin, and the dip rows missed instead. Holding pg_boost's pull-down off while the discharge runs
+stopped the two firing in turn (burst_high_mc 1 of 90 above, the dip at tt from 1.49 to 0.15 %),
+but the discharge's node drains slowly, the next wake found the pull-down still held, and
+burst_low_mc went from 23 to 34 of 90. That interplay in pg_boost needs mending first; the pump
+is then the candidate mend for the supply-step rows. No such mend of pg_boost was built.

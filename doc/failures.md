@@ -166,7 +166,8 @@ been pulled down by the fall and came back on 100 pA in about 300 us, so the nex
 uncaught. Fix: a follower on a replica bias (GU) restores XU and XV from below. Nominal runs hold
 at every corner; under mismatch the burst still leaves 0.9 to 1.5 V (open: burst_low_mc,
 burst_high_mc: 23 samples low and 5 high of 90, at all three corners, in the run with the extracted
-meter).
+meter). The high side is the discharge firing the pull-down ("A discharge that fires the
+pull-down" below); the low side follows.
 
 The low side, from slow_cold sample 14 (0.818 V) rerun in a copy of the checkout with pg_boost's
 nodes saved: after each release the pull-up stays on for about 40 us while ZU recovers, PG is
@@ -188,6 +189,37 @@ below 0.9 V as the cell is):
 A weaker pull-up trades the burst's low side and the line bench's low side against the overshoot
 after a release; the discharge would need to follow VOUT's level rather than the clamp's late
 current to escape that trade.
+
+## A discharge that fires the pull-down (open: burst_high_mc, dip_recovery_mc)
+From fast_hot sample 18 of the burst bench (1.547 V), rerun by hand with pg_boost's nodes saved:
+after each release the discharge (XMdis) pulls VOUT down at about 8 mV/us, which the pull-down's
+sense XD reads as a wake. XD comes back up from below only through the common gates, that is by
+firing the pull-down, so ZD stayed at 0.2 to 0.35 V through the next 1 mA pulse, PG was held at
+the amplifier's lowest level, and VOUT ended each pulse higher than the one before (1.15, 1.20,
+1.22, 1.23, 1.25, 1.26 V at 1 mA) until a release overshot 1.5 V. The same pair firing in turn
+left VOUT between 1.24 and 1.38 V after the supply dip at tt (dip bench, nominal: 1.49 % against
+2 %), and in slow_cold sample 2 of that bench between 1.28 and 1.38 V after the power-up.
+Three attempts with XMzb, a copy of the discharge's diode (DS) onto the pull-down's threshold node
+ZD, so that the pull-down is held off while the discharge runs (at rest DS is 0 V and XMzb carries
+nothing):
+- Attempt 1: one DS diode's worth (w=1u l=1u), ngspice by hand on the signoff deck of burst
+  sample 18: 1.509 V within the first 2.5 ms (1.536 V as the cell is). With four (w=4u), 1.494 V
+  over the whole burst, and the dip at tt from 1.49 to 0.15 %.
+- Attempt 2: w=4u with bias_return (above, charge drawn from the bias pin), the whole
+  configuration: burst_high_mc 1 of 90 samples above 1.5 V (1.505 V, fast_hot sample 10),
+  dip_recovery_mc 1 of 90 (2.28 %), but burst_low_mc 34 of 90 (0.768 V, slow_cold sample 14),
+  dip_low_mc 3 of 90, line_low_mc 13 of 90, and the dropout bench's operating point failed.
+- Attempt 3: w=4u alone, `signoff sim signoff/reveille_ldo.toml burst` at the three corners and
+  `dip` at tt, 30 samples each: burst_high_mc 1 of 90 (1.505 V, fast_hot sample 10),
+  burst_low_mc 34 of 90 (0.764 V, slow_cold sample 14), dip_recovery 0.15 % at tt and
+  dip_recovery_mc 2 of 30 at tt (3.22 %); the dropout bench's operating point failed at
+  fast_hot with w=1u and with w=4u (Newton, then the transient fallback stopped with "timestep
+  too small"), while the same run without XMzb found it.
+Not kept. DS drains slowly once the discharge ends (XMdis's gate on a diode at picoamps, tens of
+microseconds near 0.2 V), so XMzb still raises the pull-down's threshold when the next wake
+arrives, and the burst's low side got worse by about a third. A lock-out of the pull-down that
+ends with the discharge itself, or a DS that drains faster without delaying the discharge, is the
+direction left; neither was built.
 
 ## Start-up from an instant supply under mismatch
 The operating points of the wake and start-up benches fell back to ngspice's transient and gave
@@ -213,10 +245,13 @@ against 0.236 V in the wake bench. The falling edge draws about 50 fC from the I
 pin node falls, the beta helper XMbh turns off and NB sinks through XMpd. The pin can only be
 restored by the 100 pA of the source less what XMref takes, so NB stays low for hundreds of
 microseconds, and every NB-biased current of the booster with it. With 1 fF in place of 100 fF the
-same deck gave NB 0.236 V and 0.939 V. The same charge, pushed in by the power-up ramp to 2.0 V,
-held VOUT at 1.318 V 1.9 ms after power-up in slow_cold sample 2 of the dip bench, where the first
-dip is measured against that value (3.73 %); with 1 fF the same sample settled to 1.201 V and gave
-1.07 %. Any bias input fed only by its source needs about q / IBIAS = 500 us to restore 50 fC, so the
+same deck gave NB 0.236 V and 0.939 V. In slow_cold sample 2 of the dip bench VOUT was still at
+1.318 V 1.9 ms after the power-up ramp to 2.0 V, and the first dip is measured against that value
+(3.73 %); with 1 fF the same sample settled to 1.201 V and gave 1.07 %. A later rerun of that
+sample with the nodes saved showed NB back at its rest level (0.446 V) by 400 us, and VOUT
+bouncing between 1.28 and 1.38 V until the dip, with pg_boost's discharge and pull-down firing in
+turn ("A discharge that fires the pull-down" below): the charge the ramp pushed into the pin sets
+the start-up's path, and the bounce, not NB, holds VOUT high. Any bias input fed only by its source needs about q / IBIAS = 500 us to restore 50 fC, so the
 fix is a path that restores the pin node without taking current from it at rest, or a smaller
 capacitance between the bias source and VIN. A clamp from VIN onto the pin was considered, by
 reading, and not built: at 100 pA its gate would have to sit within tens of millivolts of the pin's
@@ -244,6 +279,46 @@ design's own, and its nanoamp IREF pin restores about ten times faster per femto
   that PG follows more of the falling edge, on the extracted core (the same command without
   `--schematic`, against 0.8989 V): the falling edge at 1 mA gave 1.114 V in place of 1.077 V,
   but the 1 mA step 400 us later fell to 0.8759 V. Not kept.
+- Attempt 5: bias_return, a cell that gives the charge back. A cap from VIN (XCf) couples a
+  falling supply into a node XF; a common source on NB (XMf, source on XF) then conducts, and a
+  PMOS mirror sources its current into the pin; a rising supply lifts XF, and the pump stays
+  off. Checked first by ngspice runs by hand of the signoff decks of the worst samples with the
+  cell added, then by `signoff sim signoff/reveille_ldo.toml line` and `dip`, 30 samples a
+  corner, in the checkout with the cell wired into reveille_ldo:
+  - First cut (about 600 fF, XMf at 1/16 of an NB unit, a 2:1 mirror, no threshold): the worst
+    line sample at tt (sample 14) went from 0.864 to 0.993 V and line_low at fast_hot from
+    0.899 to 0.932 V, but the pin took about 2 pA from the pump at rest at fast_hot (operating
+    point), the pump was too weak at slow_cold (sample 14 still 0.866 V: XF sat 0.1 V below VSS
+    for 400 us, its return slow), and that slow return kept pumping for milliseconds:
+    line_high_mc missed at slow_cold (3 of 30, 1.508 V) and dip_recovery at slow_cold went from
+    0.09 to 1.31 %.
+  - With a threshold (an eighth of an NB unit on the mirror's output, and a PMOS diode into the
+    pin), the pump gives the pin below 0.1 pA at rest at the three corners, and XMf could be a
+    whole unit (300 fF): every nominal line row met (line_low 0.965 / 0.957 / 0.923 V at tt /
+    slow_cold / fast_hot), line_low_mc 2 of 90 samples below (0.888 V, slow_cold sample 14), but
+    line_high_mc missed in 1 of 90 (1.503 V), dip_recovery at tt went from 1.49 to 2.04 %
+    (missed), and dip_recovery_mc to 10 of 90 (15.4 %, tt sample 6). VOUT bounced after the dip's
+    rising edge, pg_boost's discharge and pull-down firing in turn ("A discharge that fires the
+    pull-down" below); with the pin restored, the rising edge that ends a dip now pushes its
+    charge into a full pin, and NB rose 0.13 V above its rest, which made the bounce larger.
+  - At half the cap (150 fF, `signoff sim` of line at the three corners and of dip at tt, 30
+    samples each): line_low met at every corner (0.940 / 0.937 / 0.946 V), line_low_mc 9 of 90
+    samples below (0.866 V, slow_cold sample 14), line_high_mc met, dip_recovery 1.00 % at tt,
+    but dip_low_mc, met as the design is, missed in 3 of 30 samples at tt (0.883 V) and
+    dip_recovery_mc in 3 of 30 (2.69 %). Not kept.
+  - A sink from the pin on rising edges as well (a quarter copy of XF's diode), by hand on the
+    same decks: dip_recovery 1.70 % in the nominal slow_cold run and 7.9 % in slow_cold sample 2,
+    no better, and the pin lost 1.8 pA at rest at fast_hot. Not kept.
+  - With the threshold version and XMzb together, the whole configuration (`signoff run
+    signoff/reveille_ldo.toml` in the checkout): line_low met at every corner (0.965 / 0.915 /
+    0.921 V), line_high_mc met, dip_recovery 1.07 % at most, dip_recovery_mc 1 of 90 (2.28 %),
+    but line_low_mc 13 of 90 (0.848 V), dip_low_mc 3 of 90 (0.882 V), burst_low_mc 34 of 90,
+    model_settle_corners 25.8 % at fast_hot, and the dropout bench's operating point failed at
+    tt and fast_hot (Newton, then the transient fallback stopped with "timestep too small" at
+    ibias). Not kept: the cell and XMzb are not in the design.
+Every version of the pump traded the line rows against the dip rows: a restored pin meets the
+dip's rising edge full, and the bounce that follows is pg_boost's (see "A discharge that
+fires the pull-down"). The pump is the fix for the bias pin once that bounce is mended.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
