@@ -8,9 +8,9 @@ load_regulation.png (37 kB). VOUT against load current by operating points, 20 a
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| load | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml load --corner tt --samples 0 -j 1 --out build/plots/load-tt` |
-| load | slow_cold | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml load --corner slow_cold --samples 0 -j 1 --out build/plots/load-slow_cold` |
-| load | fast_hot | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml load --corner fast_hot --samples 0 -j 1 --out build/plots/load-fast_hot` |
+| load | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml load --corner tt --samples 0 -j 1 --out build/plots/load-tt` |
+| load | slow_cold | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml load --corner slow_cold --samples 0 -j 1 --out build/plots/load-slow_cold` |
+| load | fast_hot | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml load --corner fast_hot --samples 0 -j 1 --out build/plots/load-fast_hot` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -30,9 +30,9 @@ psr.png (42 kB). -20 log10 |vout/vin| at 100 nA load, 1 Hz to 1 MHz.
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| psr_sweep | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml psr_sweep --corner tt --samples 0 -j 1 --out build/plots/psr_sweep-tt` |
-| psr_sweep | slow_cold | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml psr_sweep --corner slow_cold --samples 0 -j 1 --out build/plots/psr_sweep-slow_cold` |
-| psr_sweep | fast_hot | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml psr_sweep --corner fast_hot --samples 0 -j 1 --out build/plots/psr_sweep-fast_hot` |
+| psr_sweep | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml psr_sweep --corner tt --samples 0 -j 1 --out build/plots/psr_sweep-tt` |
+| psr_sweep | slow_cold | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml psr_sweep --corner slow_cold --samples 0 -j 1 --out build/plots/psr_sweep-slow_cold` |
+| psr_sweep | fast_hot | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml psr_sweep --corner fast_hot --samples 0 -j 1 --out build/plots/psr_sweep-fast_hot` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -49,7 +49,7 @@ loop_gain.png (40 kB). benches/stb.sp at 100 nA and 1 mA; margins read where the
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| stb | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml stb --corner tt --samples 0 -j 1 --out build/plots/stb-tt` |
+| stb | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:36 UTC | `signoff sim benches/plots/plots.toml stb --corner tt --samples 0 -j 1 --out build/plots/stb-tt` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -65,7 +65,7 @@ load_step.png (30 kB). The wake cycle of benches/wake.sp: 1 mA from 2.5 ms, 100 
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| wake | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:52 UTC | `signoff sim benches/plots/plots.toml wake --corner tt --samples 0 -j 1 --out build/plots/wake-tt` |
+| wake | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:35 UTC | `signoff sim benches/plots/plots.toml wake --corner tt --samples 0 -j 1 --out build/plots/wake-tt` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -79,7 +79,7 @@ line_step.png (27 kB). The supply steps of benches/line.sp: 100 nA, 1 mA from 2.
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| line_step | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:53 UTC | `signoff sim benches/plots/plots.toml line_step --corner tt --samples 0 -j 1 --out build/plots/line_step-tt` |
+| line_step | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:35 UTC | `signoff sim benches/plots/plots.toml line_step --corner tt --samples 0 -j 1 --out build/plots/line_step-tt` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -92,7 +92,7 @@ startup.png (23 kB). The start of the wake cycle: VIN ramps from 0 in 100 us, 10
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| wake | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:52 UTC | `signoff sim benches/plots/plots.toml wake --corner tt --samples 0 -j 1 --out build/plots/wake-tt` |
+| wake | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:35 UTC | `signoff sim benches/plots/plots.toml wake --corner tt --samples 0 -j 1 --out build/plots/wake-tt` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -105,9 +105,9 @@ meter_law.png (42 kB). Amplifier tail (4 times the meter's output) against FB - 
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| meter_law | tt | configured netlists (ssf_meter, tail_mirror, error_amp extracted) | 3774a6b | 2026-12-24 22:48 UTC | `signoff sim benches/plots/plots.toml meter_law --corner tt --samples 0 -j 1 --out build/plots/meter_law-tt` |
-| meter_law | slow_cold | configured netlists (ssf_meter, tail_mirror, error_amp extracted) | 3774a6b | 2026-12-24 22:50 UTC | `signoff sim benches/plots/plots.toml meter_law --corner slow_cold --samples 0 -j 1 --out build/plots/meter_law-slow_cold` |
-| meter_law | fast_hot | configured netlists (ssf_meter, tail_mirror, error_amp extracted) | 3774a6b | 2026-12-24 22:51 UTC | `signoff sim benches/plots/plots.toml meter_law --corner fast_hot --samples 0 -j 1 --out build/plots/meter_law-fast_hot` |
+| meter_law | tt | configured netlists (ssf_meter, tail_mirror, error_amp extracted) | 1a321cb | 2026-12-25 02:32 UTC | `signoff sim benches/plots/plots.toml meter_law --corner tt --samples 0 -j 1 --out build/plots/meter_law-tt` |
+| meter_law | slow_cold | configured netlists (ssf_meter, tail_mirror, error_amp extracted) | 1a321cb | 2026-12-25 02:33 UTC | `signoff sim benches/plots/plots.toml meter_law --corner slow_cold --samples 0 -j 1 --out build/plots/meter_law-slow_cold` |
+| meter_law | fast_hot | configured netlists (ssf_meter, tail_mirror, error_amp extracted) | 1a321cb | 2026-12-25 02:34 UTC | `signoff sim benches/plots/plots.toml meter_law --corner fast_hot --samples 0 -j 1 --out build/plots/meter_law-fast_hot` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
@@ -127,9 +127,9 @@ technique.png (33 kB). The wake step three ways: (a) the meter's output replaced
 
 | bench | corner | netlist | commit | date | command |
 |---|---|---|---|---|---|
-| wake_fixed | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:48 UTC | `signoff sim benches/plots/plots.toml wake_fixed --corner tt --samples 0 -j 1 --out build/plots/wake_fixed-tt` |
-| wake_meter | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, fb_divider from schematics | 3774a6b | 2026-12-24 22:52 UTC | `signoff sim benches/plots/plots.toml wake_meter --corner tt --samples 0 -j 1 --out build/plots/wake_meter-tt` |
-| wake | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 3774a6b | 2026-12-24 22:52 UTC | `signoff sim benches/plots/plots.toml wake --corner tt --samples 0 -j 1 --out build/plots/wake-tt` |
+| wake_fixed | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:32 UTC | `signoff sim benches/plots/plots.toml wake_fixed --corner tt --samples 0 -j 1 --out build/plots/wake_fixed-tt` |
+| wake_meter | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, fb_divider from schematics | 1a321cb | 2026-12-25 02:35 UTC | `signoff sim benches/plots/plots.toml wake_meter --corner tt --samples 0 -j 1 --out build/plots/wake_meter-tt` |
+| wake | tt | ssf_meter, tail_mirror, error_amp extracted; pass_stage, pg_boost, fb_divider from schematics | 1a321cb | 2026-12-25 02:35 UTC | `signoff sim benches/plots/plots.toml wake --corner tt --samples 0 -j 1 --out build/plots/wake-tt` |
 
 | bench | corner | figure | value |
 |---|---|---|---|
