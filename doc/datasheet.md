@@ -267,6 +267,7 @@ gives the IBIAS pin back the charge a falling supply edge draws met line_low at 
 left as few as 2 of 90 line samples below 0.9 V, but the supply dip's rising edge then met a full
 pin, and the dip rows missed instead. Holding pg_boost's pull-down off while the discharge runs
 stopped the two firing in turn (burst_high_mc 1 of 90 above, the dip at tt from 1.49 to 0.15 %),
-but the discharge's node drains slowly, the next wake found the pull-down still held, and
-burst_low_mc went from 23 to 34 of 90. That interplay in pg_boost needs mending first; the pump
+but burst_low_mc went from 23 to 34 of 90, likely because the discharge's node drains slowly
+and still holds the pull-down back when the next wake arrives (a reading of the saved nodes, not
+a run of its own). That interplay in pg_boost needs mending first; the pump
 is then the candidate mend for the supply-step rows. No such mend of pg_boost was built.

@@ -194,8 +194,8 @@ current to escape that trade.
 From fast_hot sample 18 of the burst bench (1.547 V), rerun by hand with pg_boost's nodes saved:
 after each release the discharge (XMdis) pulls VOUT down at about 8 mV/us, which the pull-down's
 sense XD reads as a wake. XD comes back up from below only through the common gates, that is by
-firing the pull-down, so ZD stayed at 0.2 to 0.35 V through the next 1 mA pulse, PG was held at
-the amplifier's lowest level, and VOUT ended each pulse higher than the one before (1.15, 1.20,
+firing the pull-down, so from the third pulse on ZD stayed at 0.2 to 0.35 V through the 1 mA
+pulse, PG sat at 1.217 V, and VOUT ended each pulse higher than the one before (1.15, 1.20,
 1.22, 1.23, 1.25, 1.26 V at 1 mA) until a release overshot 1.5 V. The same pair firing in turn
 left VOUT between 1.24 and 1.38 V after the supply dip at tt (dip bench, nominal: 1.49 % against
 2 %), and in slow_cold sample 2 of that bench between 1.28 and 1.38 V after the power-up.
@@ -215,9 +215,10 @@ nothing):
   dip_recovery_mc 2 of 30 at tt (3.22 %); the dropout bench's operating point failed at
   fast_hot with w=1u and with w=4u (Newton, then the transient fallback stopped with "timestep
   too small"), while the same run without XMzb found it.
-Not kept. DS drains slowly once the discharge ends (XMdis's gate on a diode at picoamps, tens of
-microseconds near 0.2 V), so XMzb still raises the pull-down's threshold when the next wake
-arrives, and the burst's low side got worse by about a third. A lock-out of the pull-down that
+Not kept. The likely cause of the worse low side, read off the saved nodes of burst sample 18
+and not simulated on its own: DS drains slowly once the discharge ends (XMdis's gate on a diode
+at picoamps; DS was still near 0.2 V when the next wake came), so XMzb still raises the
+pull-down's threshold when that wake arrives. A lock-out of the pull-down that
 ends with the discharge itself, or a DS that drains faster without delaying the discharge, is the
 direction left; neither was built.
 
