@@ -194,7 +194,7 @@ current to escape that trade.
 From fast_hot sample 18 of the burst bench (1.547 V), rerun by hand with pg_boost's nodes saved:
 after each release the discharge (XMdis) pulls VOUT down at about 8 mV/us, which the pull-down's
 sense XD reads as a wake. XD comes back up from below only through the common gates, that is by
-firing the pull-down, so from the third pulse on ZD stayed at 0.2 to 0.35 V through the 1 mA
+firing the pull-down, so from the fourth pulse on ZD stayed at 0.2 to 0.35 V through the 1 mA
 pulse, PG sat at 1.217 V, and VOUT ended each pulse higher than the one before (1.15, 1.20,
 1.22, 1.23, 1.25, 1.26 V at 1 mA) until a release overshot 1.5 V. The same pair firing in turn
 left VOUT between 1.24 and 1.38 V after the supply dip at tt (dip bench, nominal: 1.49 % against
