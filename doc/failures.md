@@ -212,15 +212,16 @@ nothing):
 - Attempt 3: w=4u alone, `signoff sim signoff/reveille_ldo.toml burst` at the three corners and
   `dip` at tt, 30 samples each: burst_high_mc 1 of 90 (1.505 V, fast_hot sample 10),
   burst_low_mc 34 of 90 (0.764 V, slow_cold sample 14), dip_recovery 0.15 % at tt and
-  dip_recovery_mc 2 of 30 at tt (3.22 %); the dropout bench's operating point failed at
-  fast_hot with w=1u and with w=4u (Newton, then the transient fallback stopped with "timestep
-  too small"), while the same run without XMzb found it.
+  dip_recovery_mc 2 of 30 at tt (3.22 %). The dropout bench's operating point failed at
+  fast_hot with w=4u alone and with w=1u beside bias_return (Newton, then the transient
+  fallback stopped with "timestep too small"), while runs without XMzb found it (the design as
+  it is, and bias_return alone).
 Not kept. The likely cause of the worse low side, read off the saved nodes of burst sample 18
 and not simulated on its own: DS drains slowly once the discharge ends (XMdis's gate on a diode
 at picoamps; DS was still near 0.2 V when the next wake came), so XMzb still raises the
-pull-down's threshold when that wake arrives. A lock-out of the pull-down that
-ends with the discharge itself, or a DS that drains faster without delaying the discharge, is the
-direction left; neither was built.
+pull-down's threshold when that wake arrives. A lock-out of the pull-down that ends with the
+discharge itself, or a DS that drains faster without delaying the discharge, is the direction
+left; neither was built.
 
 ## Start-up from an instant supply under mismatch
 The operating points of the wake and start-up benches fell back to ngspice's transient and gave
