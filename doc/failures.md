@@ -216,6 +216,9 @@ nothing):
   fast_hot with w=4u alone and with w=1u beside bias_return (Newton, then the transient
   fallback stopped with "timestep too small"), while runs without XMzb found it (the design as
   it is, and bias_return alone).
+- Beside attempt 3, by hand on the same decks: XMdl, DS's NB sink, at four units so that DS
+  drains faster: burst sample 18 at fast_hot 1.500 V, slow_cold sample 14 0.778 V (0.764 V with
+  XMzb alone, 0.818 V as the design is). No better.
 Not kept. The likely cause of the worse low side, read off the saved nodes of burst sample 18
 and not simulated on its own: DS drains slowly once the discharge ends (XMdis's gate on a diode
 at picoamps; DS was still near 0.2 V when the next wake came), so XMzb still raises the
