@@ -209,7 +209,7 @@ way are in doc/failures.md.
        from its steps), beside VOUT and PG.
      - model bench at the three corners: model_settle (tt), model_settle_corners,
        model_settle_stretch (stretch); tests/test_model.py
-     - met: 10.7 % at tt (105 against 95 us), 23.0 % at slow_cold, 24.4 % at fast_hot; the
+     - met: 10.7 % at tt (105 against 95 us), 23.1 % at slow_cold, 24.4 % at fast_hot; the
        10 % stretch missed at every corner
    * - P4
      - ±3 % at 3 sigma makes the picoamp divider too large to start.
@@ -250,8 +250,8 @@ way are in doc/failures.md.
 The run
 -------
 
-The figures above come from the CI run of 2026-12-24 at commit 5124a8a: `.ci/run` on a clean
-clone beside the project, with an empty HOME, 45 minutes on 8 cores. It ran `signoff run`
+The figures above come from the CI run of 2026-12-25 at commit f755d26: `.ci/run` on a clean
+clone beside the project, with an empty HOME, 35 minutes on 8 cores. It ran `signoff run`
 on the four configurations of signoff/: error_amp, ssf_meter and tail_mirror gave SIGNOFF PASS
 (DRC, LVS and their block rows on the extraction; error_amp's planted layout fault was caught by
 LVS), and reveille_ldo gave SIGNOFF OPEN, 63 of 69 spec items passed, everything that failed listed
@@ -263,5 +263,6 @@ samples at each of the three corners (90 in all); the dc rows and pa_ratio_mc ar
 sigma of 30 samples. Figures printed by a bench but judged by no row (stb.ugf_hz, iq.iq_settle_mv,
 the model bench's sigma and noise figures) are read from that run's logs under
 build/signoff/reveille_ldo/spec/. The circuits of the regulator are those of the CI runs at 99ebabe
-and f397773, which gave the same values for every row they share; a CI run at 5b6bb58 gave the
-same values.csv as 5124a8a, value for value.
+and f397773, which gave the same values for every row they share. An earlier CI run of the same
+circuits gave the same results table except model_settle_corners at slow_cold, 23.01 % there
+against 23.06 % here; the cause of that difference in the model bench was not traced.

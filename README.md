@@ -44,8 +44,8 @@ from their schematics.
 ## Results
 
 Each row's worst figure at each corner, made by `python3 -m reveille.results` from
-build/signoff/reveille_ldo/spec/values.csv of the CI run of 2026-12-24 at commit 5124a8a
-(`.ci/run` on a clean clone, 45 minutes). The Source column says what made each figure:
+build/signoff/reveille_ldo/spec/values.csv of the CI run of 2026-12-25 at commit f755d26
+(`.ci/run` on a clean clone, 35 minutes). The Source column says what made each figure:
 "extracted" where every cell of the bench is simulated as configured (the meter bench: the three
 drawn blocks from their extraction), "extracted + schematic" where the drawn core (ssf_meter,
 tail_mirror, error_amp) is extracted and the cells that are not drawn (pass_stage, pg_boost,
@@ -128,8 +128,8 @@ met on the extraction in the same run.
 | pa_startup_instant_window | <= 1.5 | V | 1.305 | 1.378 | 1.378 | extracted + schematic |
 | pa_line_low | >= 0.9 | V | 0.969 | 0.9786 | 0.9411 | extracted + schematic |
 | pa_line_high | <= 1.5 | V | 1.381 | 1.374 | 1.405 | extracted + schematic |
-| model_settle_corners | <= 25 | % |  | 23.01 | 24.36 | model |
-| model_settle_stretch (stretch) | <= 10 | % | 10.69 | 23.01 | 24.36 | model |
+| model_settle_corners | <= 25 | % |  | 23.06 | 24.36 | model |
+| model_settle_stretch (stretch) | <= 10 | % | 10.69 | 23.06 | 24.36 | model |
 | model_divider_sigma | <= 3.33 | mV | 1.28 | 1.315 | 1.318 | model |
 | model_amplifier_sigma | <= 6.67 | mV | 5.661 | 5.639 | 5.658 | model |
 | model_boost_offset | -5 .. 5 | mV | -0.01119 .. -0.01119 | -0.0001075 .. -0.0001075 | -0.5819 .. -0.5819 | model |

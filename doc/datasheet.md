@@ -85,7 +85,7 @@ VIN = 1.5 to 2.0 V, 100 pF on VOUT, VREF = 0.9 V behind 10 MOhm and 10 pF, IBIAS
 1 TOhm and 100 fF across its source, corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, passives
 wcs) and fast_hot (ff, 2.0 V, 70 C, passives bcs). "Min" and "max" are over the three corners;
 "mc" figures are over 30 mismatch samples at each corner (90 in all). Unless a line says
-otherwise, every figure is from the CI run at commit 5124a8a (`.ci/run` on a clean clone,
+otherwise, every figure is from the CI run at commit f755d26 (`.ci/run` on a clean clone,
 signoff's values table build/signoff/reveille_ldo/spec/values.csv), on the extracted core with the
 other cells' schematics.
 
