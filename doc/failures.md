@@ -167,7 +167,7 @@ uncaught. Fix: a follower on a replica bias (GU) restores XU and XV from below. 
 at every corner; under mismatch the burst still leaves 0.9 to 1.5 V (open: burst_low_mc,
 burst_high_mc: 23 samples low and 5 high of 90, at all three corners, in the run with the extracted
 meter). The high side is the discharge firing the pull-down ("A discharge that fires the
-pull-down" below); the low side follows.
+pull-down" below); the low side is described next.
 
 The low side, from slow_cold sample 14 (0.818 V) rerun in a copy of the checkout with pg_boost's
 nodes saved: after each release the pull-up stays on for about 40 us while ZU recovers, PG is
@@ -205,7 +205,7 @@ nothing):
 - Attempt 1: one DS diode's worth (w=1u l=1u), ngspice by hand on the signoff deck of burst
   sample 18: 1.509 V within the first 2.5 ms (1.536 V as the cell is). With four (w=4u), 1.494 V
   over the whole burst, and the dip at tt from 1.49 to 0.15 %.
-- Attempt 2: w=4u with bias_return (above, charge drawn from the bias pin), the whole
+- Attempt 2: w=4u with bias_return (below, charge drawn from the bias pin), the whole
   configuration: burst_high_mc 1 of 90 samples above 1.5 V (1.505 V, fast_hot sample 10),
   dip_recovery_mc 1 of 90 (2.28 %), but burst_low_mc 34 of 90 (0.768 V, slow_cold sample 14),
   dip_low_mc 3 of 90, line_low_mc 13 of 90, and the dropout bench's operating point failed.
@@ -255,8 +255,9 @@ same deck gave NB 0.236 V and 0.939 V. In slow_cold sample 2 of the dip bench VO
 (3.73 %); with 1 fF the same sample settled to 1.201 V and gave 1.07 %. A later rerun of that
 sample with the nodes saved showed NB back at its rest level (0.446 V) by 400 us, and VOUT
 bouncing between 1.28 and 1.38 V until the dip, with pg_boost's discharge and pull-down firing in
-turn ("A discharge that fires the pull-down" below): the charge the ramp pushed into the pin sets
-the start-up's path, and the bounce, not NB, holds VOUT high. Any bias input fed only by its source needs about q / IBIAS = 500 us to restore 50 fC, so the
+turn ("A discharge that fires the pull-down" above): the 100 fF changes the start-up's path
+(with 1 fF the sample settled), and the bounce, not NB, holds VOUT high. Any bias input fed only
+by its source needs about q / IBIAS = 500 us to restore 50 fC, so the
 fix is a path that restores the pin node without taking current from it at rest, or a smaller
 capacitance between the bias source and VIN. A clamp from VIN onto the pin was considered, by
 reading, and not built: at 100 pA its gate would have to sit within tens of millivolts of the pin's
@@ -304,7 +305,7 @@ design's own, and its nanoamp IREF pin restores about ten times faster per femto
     line_high_mc missed in 1 of 90 (1.503 V), dip_recovery at tt went from 1.49 to 2.04 %
     (missed), and dip_recovery_mc to 10 of 90 (15.4 %, tt sample 6). VOUT bounced after the dip's
     rising edge, pg_boost's discharge and pull-down firing in turn ("A discharge that fires the
-    pull-down" below); with the pin restored, the rising edge that ends a dip now pushes its
+    pull-down" above); with the pin restored, the rising edge that ends a dip now pushes its
     charge into a full pin, and NB rose 0.13 V above its rest, which made the bounce larger.
   - At half the cap (150 fF, `signoff sim` of line at the three corners and of dip at tt, 30
     samples each): line_low met at every corner (0.940 / 0.937 / 0.946 V), line_low_mc 9 of 90
@@ -323,7 +324,8 @@ design's own, and its nanoamp IREF pin restores about ten times faster per femto
     ibias). Not kept: the cell and XMzb are not in the design.
 Every version of the pump traded the line rows against the dip rows: a restored pin meets the
 dip's rising edge full, and the bounce that follows is pg_boost's (see "A discharge that
-fires the pull-down"). The pump is the fix for the bias pin once that bounce is mended.
+fires the pull-down", above). The pump remains the candidate for the bias pin once that bounce
+is mended by a means that leaves the wakes alone, which XMzb did not.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
