@@ -177,7 +177,7 @@ way are in doc/failures.md.
      - dip_low met (0.996 V at least, 0.963 V in 90 mismatch samples); dip_recovery met
        nominally (1.49 % at most); dip_recovery_mc open (5 of 90 samples, the worst 3.73 %,
        where VOUT still bounces from the power-up with pg_boost's discharge and pull-down firing
-       in turn: doc/failures.md, three attempts). A collapse below the input range was not
+       in turn: doc/failures.md, four attempts). A collapse below the input range was not
        simulated.
    * - V8
      - Operating points fell back to a transient from VIN = 0 (VOUT = -0.106 V in three slow_cold

@@ -246,7 +246,7 @@ signoff/pending with its reason, and doc/failures.md records the attempts.
 | line_low_mc: as line_low, 30 samples a corner | 0.9 V | 39 of 90 samples below, lowest 0.864 V | three |
 | burst_low_mc: lowest VOUT through eight 1 mA wakes, 30 samples a corner | 0.9 V | 23 of 90 below, lowest 0.818 V | three |
 | burst_high_mc: highest VOUT through that burst | 1.5 V | 5 of 90 above, highest 1.547 V | three |
-| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 5 of 90 outside, at most 3.73 % | three |
+| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 5 of 90 outside, at most 3.73 % | four |
 
 Stretch rows, which gate nothing, also miss: quiescent current 6.11 nA against 5 nA; supply-step
 deviation 223 to 253 mV against 60 mV; pa_divider's spread 7.2 % at 3 sigma against 3 % (a

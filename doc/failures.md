@@ -199,9 +199,9 @@ pulse, PG sat at 1.217 V, and VOUT ended each pulse higher than the one before (
 1.22, 1.23, 1.25, 1.26 V at 1 mA) until a release overshot 1.5 V. The same pair firing in turn
 left VOUT between 1.24 and 1.38 V after the supply dip at tt (dip bench, nominal: 1.49 % against
 2 %), and in slow_cold sample 2 of that bench between 1.28 and 1.38 V after the power-up.
-Three attempts with XMzb, a copy of the discharge's diode (DS) onto the pull-down's threshold node
-ZD, so that the pull-down is held off while the discharge runs (at rest DS is 0 V and XMzb carries
-nothing):
+Attempts 1 to 3 with XMzb, a copy of the discharge's diode (DS) onto the pull-down's threshold
+node ZD, so that the pull-down is held off while the discharge runs (at rest DS is 0 V and XMzb
+carries nothing), and a fourth with a node of its own:
 - Attempt 1: one DS diode's worth (w=1u l=1u), ngspice by hand on the signoff deck of burst
   sample 18: 1.509 V within the first 2.5 ms (1.536 V as the cell is). With four (w=4u), 1.494 V
   over the whole burst, and the dip at tt from 1.49 to 0.15 %.
@@ -219,12 +219,25 @@ nothing):
 - Beside attempt 3, by hand on the same decks: XMdl, DS's NB sink, at four units so that DS
   drains faster: burst sample 18 at fast_hot 1.500 V, slow_cold sample 14 0.778 V (0.764 V with
   XMzb alone, 0.818 V as the design is). No better.
-Not kept. The likely cause of the worse low side, read off the saved nodes of burst sample 18
-and not simulated on its own: DS drains slowly once the discharge ends (XMdis's gate on a diode
-at picoamps; DS was still near 0.2 V when the next wake came), so XMzb still raises the
-pull-down's threshold when that wake arrives. A lock-out of the pull-down that ends with the
-discharge itself, or a DS that drains faster without delaying the discharge, is the direction
-left; neither was built.
+- Attempt 4, a lock-out that ends with its sources: copies of the pull-up's current (from ZU)
+  and of the clamp's (a second clamp device on R) into a small diode node DZ of their own,
+  which holds ZD low through a four-unit device; DZ has no wide gate on it and drains within
+  microseconds. By hand on the same decks: the dip at tt 0.075 % and dip sample 2 at slow_cold
+  0.72 % (3.73 % as the design is), but burst sample 18 still 1.548 V. With the pull-up's copy
+  alone the dip gave 1.53 %: the bounce after a dip follows the clamp's current, and the
+  burst's creep, which XMzb on DS did catch, points to DS's own tail. The whole configuration (`signoff run
+  signoff/reveille_ldo.toml` in a copy of the checkout): dip_recovery_mc 2 of 90 (2.95 %), but
+  line_low 0.885 V at fast_hot, line_low_mc 60 of 90, release_recovery 6.7 to 8.6 %,
+  burst_low_mc 27 of 90, burst_high_mc still 5 of 90 (1.549 V), model_settle_corners 25.8 % at
+  fast_hot, and the operating points of iq and psr failed at tt (Newton, then the transient
+  fallback). Not kept.
+
+The likely cause of XMzb's worse low side, read off the saved nodes of burst sample 18 and not
+simulated on its own: DS drains slowly once the discharge ends (XMdis's gate on a diode at
+picoamps; DS was still near 0.2 V when the next wake came), so XMzb still raises the pull-down's
+threshold when that wake arrives. Attempt 4 shows the two bounces apart: the dip's needs the
+pull-down held off only while the clamp acts, the burst's creep as long as DS's tail. A lock-out
+that covers both without holding back the next wake or the line bench's 1 mA step was not found.
 
 ## Start-up from an instant supply under mismatch
 The operating points of the wake and start-up benches fell back to ngspice's transient and gave
