@@ -271,5 +271,6 @@ but burst_low_mc went from 23 to 34 of 90, likely because the discharge's node d
 and still holds the pull-down back when the next wake arrives (a reading of the saved nodes, not
 a run of its own). Held off by copies of the clamp's and the pull-up's currents instead, the
 pull-down left 2 of 90 dip samples outside, but line_low fell to 0.885 V at fast_hot and the
-release recovery to 8.6 %. That interplay in pg_boost needs mending first; the pump
-is then the candidate mend for the supply-step rows. No mend of that interplay that holds every row was found.
+release recovery to 8.6 %. That interplay in pg_boost needs mending first; the pump is then
+the candidate mend for the supply-step rows. No mend of that interplay that holds every row was
+found.
