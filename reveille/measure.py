@@ -402,24 +402,19 @@ def reaction_time(time, dv, current, level):
     if value_at(time, current, start) >= level:
         raise MeasureError(f"i_oabs is already at {level:g} A when the step starts")
     t, i = window(time, current, start, time[-1])
-    reached = np.flatnonzero(i >= level)
-    if reached.size == 0:
-        raise MeasureError(f"i_oabs never reaches {level:g} A after the step (peak {i.max():g} A)")
-    j = int(reached[0])
-    u = (level - i[j - 1]) / (i[j] - i[j - 1])
-    return float(_at(t, j - 1, u) - start)
+    return first_reach(t, i, level, "i_oabs after the step") - start
 
 
 # Supply ramps
 
-def first_reach(time, signal, level):
+def first_reach(time, signal, level, name="the signal"):
     """Time at which the signal first reaches level from below, linearly interpolated."""
     _check_time(time)
     reached = np.flatnonzero(signal >= level)
     if reached.size == 0:
-        raise MeasureError(f"the signal never reaches {level:g} (highest {signal.max():g})")
+        raise MeasureError(f"{name} never reaches {level:g} (highest {signal.max():g})")
     k = int(reached[0])
     if k == 0:
-        raise MeasureError(f"the signal is already at {level:g} when the record starts")
+        raise MeasureError(f"{name} is already at {level:g} when the record starts")
     u = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
     return float(_at(time, k - 1, u))
