@@ -5,17 +5,47 @@
 * no boost at 100 mV at slow_cold).
 .subckt ssf_meter VIN VSS INP INN IBIAS IOUT NB
 
+* bias input
+* The IBIAS pin is the source of a common gate, XMcg, so the pin sits a fixed voltage below VIN
+* and follows it: a supply edge moves no charge through the bias source's own capacitance (the
+* bench's 100 fF), where a pin held at two VGS above VSS took 50 fC from a 0.5 V edge and held NB
+* low for hundreds of us. GB is the PB branch's current one diode further down: XMrep is XMcg at
+* four times its W/L with its bulk also on VIN, so VIN - IBIAS is VSG(XMpb) less about 50 mV:
+* 0.41 V at tt, 0.51 V at slow_cold, 0.27 V at fast_hot, inside the source's compliance (at
+* least 0.2 V) and above IB, XMcg's drain, at every corner. The PB branch carries no more current.
+XMcg IB GB IBIAS VIN sg13_hv_pmos w=1u l=1u
+XMrep GB GB PB VIN sg13_hv_pmos w=4u l=1u ng=4
+* 0.2 pF to VIN: GB follows a supply edge, and NB cannot move the pin fast. With about 30 fF on
+* GB a rise of NB pulled GB and the pin down, the bias source's 100 fF then pushed charge through
+* XMcg into IB, and NB oscillated at about 4 kHz.
+XCgb GB VIN cap_cmim w=11.5u l=11.5u
+
 * bias reference
 * NB is the gate of the unit w=1u l=4u that carries IBIAS; every copy uses that unit.
-XMref IBIAS NB VSS VSS sg13_hv_nmos w=1u l=4u
-* beta helper: NB drives many gates and must settle well inside 1 ms
-XMbh VIN IBIAS NB VSS sg13_hv_nmos w=1u l=1u
+XMref IB NB VSS VSS sg13_hv_nmos w=1u l=4u
+* beta helper: NB drives many gates and must settle well inside 1 ms. Four times the old unit's
+* W/L, so IB stays below XMcg's source at slow_cold; long, so a supply edge on its drain moves its
+* current little (w=10u l=0.5u moved NB 25 mV 20 us after a rising 0.5 V edge, this one 8 to
+* 10 mV); no wider, since the pin's 100 pA alone charges its gate at power-up (w=16u took 0.8 ms).
+XMbh VIN IB NB VSS sg13_hv_nmos w=4u l=4u
 * helper load, one unit: a lighter one let NB overshoot after the VIN ramp, and the
 * charge it then took from the bias pin held NB low for about 500 us
 XMpd NB NB VSS VSS sg13_hv_nmos w=1u l=4u
 
+* bias-ready detector and start-up of the input
+* NBR follows VIN through XCk until NB is up; XMk then sinks a few nA, more than XCk couples in
+* from a supply edge inside the input range (1.4 nA for 0.5 V in 5 us), and NBR rests at 0 V with
+* no current. While NBR is up, XMgst pulls GB down, so XMcg conducts before NB has biased the PB
+* branch (with GB at VIN the pin current had no path and NB stayed at 0 V).
+XMk NBR NB VSS VSS sg13_hv_nmos w=10u l=1u
+* off leakage holds NBR up through a slow ramp
+XMkl NBR VIN VIN VIN sg13_hv_pmos w=2u l=0.5u
+XCk VIN NBR cap_cmim w=3u l=3u
+* narrow and long: a few tens of nA at most while NBR is up
+XMgst GB NBR VSS VSS sg13_hv_nmos w=0.3u l=4u
+
 * pmos bias
-XMnp PB NB VSS VSS sg13_hv_nmos w=1u l=4u
+XMnp GB NB VSS VSS sg13_hv_nmos w=1u l=4u
 XMpb PB PB VIN VIN sg13_hv_pmos w=1u l=4u
 * 36 fF to VIN: PB follows a supply edge, so the follower bias holds through it. Held to VSS
 * instead, PB stayed near the old VIN after a falling edge, the followers lost their bias and Mo
