@@ -1,6 +1,7 @@
 # ssf_meter layout: two mirrored super-source followers, offset diodes and difference pair in two n-wells,
-# the NB unit row, the start-up pull-down of G1; eight MIM capacitors, five in two columns beside the
-# devices and three over the VIN well.
+# the NB unit row, the start-up pull-down of G1, the bias input (XMcg in line with its replica XMrep)
+# and the bias-ready detector; ten MIM capacitors, seven in two columns beside the devices and three
+# over the VIN well.
 # Writes $out/ssf_meter.gds (out defaults to build/gds) and doc/plots/layout_ssf_meter.png.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ssf_meter.py -rd out=build/gds
 import os
@@ -160,7 +161,7 @@ rect(top, "Metal1", XCL + 0.6, 0.0, XCR - 0.6, 0.6)
 # D | Mso1 Ms1 Mpd Mnp Mref Ms2 Mso2 | D; drains at the top, sources (VSS) at the bottom.
 YN = 1.3
 YN_TOP = YN + 4.68
-NB_ROW = [(-4.8, "O1"), (-3.2, "G1"), (-1.6, "NB"), (0.0, "PB"), (1.6, "IBIAS"), (3.2, "G2"), (4.8, "O2")]
+NB_ROW = [(-4.8, "O1"), (-3.2, "G1"), (-1.6, "NB"), (0.0, "GB"), (1.6, "IB"), (3.2, "G2"), (4.8, "O2")]
 for xc in [-6.4, 6.4] + [x for x, _ in NB_ROW]:
     dev_r90("nmosHV", 1.0, 4.0, xc, YN)
 poly(-5.48, YN + 0.34, 5.48, YN + 4.34)                  # one NB gate over the seven units
@@ -273,7 +274,7 @@ pin(top, "Metal3", "IOUT", XAR - 1.5, Y_IO - 0.15, XAR - 1.0, Y_IO + 0.15)
 pin(top, "Metal3", "INN", XAR - 1.5, Y_IN - 0.15, XAR - 1.0, Y_IN + 0.15)
 pin(top, "Metal3", "INP", -11.6, Y_IN - 0.15, -11.1, Y_IN + 0.15)
 
-# --- NB, IBIAS: Metal3 from the NB row to XMbh (right), XMjs1 and XMp1 (left) --------------------
+# --- NB, IB: Metal3 from the NB row to XMbh (right), XMjs1 and XMp1 (left) -----------------------
 Y_NBL, Y_NBR = Y_NBV, Y_NBV + 0.65
 X_NBG = -10.66                                # XMjs1/XMp1 shared gate
 v2(-1.6, Y_NBL)
@@ -282,24 +283,68 @@ v2(-1.6, Y_NBR)
 m3h(Y_NBL, X_NBG, -1.6)
 v2(1.6, Y_NBL)
 X_BH = 8.0                                    # XMbh Activ left edge
-m3h(Y_NBL, 1.6, gate(X_BH, 0, 1.0))          # IBIAS
-m3h(Y_NBR, -1.6, col(X_BH, 0, 1.0))          # NB
+X_IB = gate(X_BH, 0, 4.0)                     # IB: XMbh gate, up to XMcg's drain on Metal2
+m3h(Y_NBL, 1.6, X_IB)                         # IB from XMref
+m3h(Y_NBR, -1.6, col(X_BH, 0, 4.0))          # NB
 pin(top, "Metal3", "NB", X_NBG - 0.15, Y_NBL - 0.15, X_NBG + 0.35, Y_NBL + 0.15)
-pin(top, "Metal3", "IBIAS", gate(X_BH, 0, 1.0) - 0.35, Y_NBL - 0.15, gate(X_BH, 0, 1.0) + 0.15, Y_NBL + 0.15)
 
-# XMbh (VIN IBIAS NB), hv NMOS w=1u l=1u: source NB left, drain VIN right, gate contact above
+# XMbh (VIN IB NB), hv NMOS w=4u l=4u beside the NB row, where the old unit sat, close to XMref's drain
+# (IB) and NB: source NB left, drain VIN right, gate above
 Y_BH = 1.45
-dev("nmosHV", 1.0, 1.0, X_BH, Y_BH)
-gate_contact(gate(X_BH, 0, 1.0), Y_BH + 1.18, Y_BH + 1.3)
-contact_via(gate(X_BH, 0, 1.0), Y_BH + 1.3)
-m2v(gate(X_BH, 0, 1.0), Y_BH + 1.3, Y_NBL)
-v2(gate(X_BH, 0, 1.0), Y_NBL)
-for k, y2 in ((0, Y_NBR), (1, 22.72)):
-    pad(col(X_BH, k, 1.0), Y_BH + 0.5)
-    v1(col(X_BH, k, 1.0), Y_BH + 0.5)
-    m2v(col(X_BH, k, 1.0), Y_BH + 0.5, y2)
-v2(col(X_BH, 0, 1.0), Y_NBR)
-v1(col(X_BH, 1, 1.0), 22.72)                  # VIN, on the VIN well's bottom rail
+dev("nmosHV", 4.0, 4.0, X_BH, Y_BH)
+gate_contact(X_IB, Y_BH + 4.18, Y_BH + 4.45)
+contact_via(X_IB, Y_BH + 4.45)
+m2v(X_IB, Y_BH + 4.45, 23.6)
+m2fill(X_IB, Y_BH + 4.45, Y_NBL)
+v2(X_IB, Y_NBL)
+X_BHS, X_BHD = col(X_BH, 0, 4.0), col(X_BH, 1, 4.0)
+Y_NBK = 2.14                                  # NB on Metal2 from XMbh's source to XMk's gate
+v1(X_BHS, Y_NBK)
+m2v(X_BHS, Y_NBK, Y_NBR)
+v2(X_BHS, Y_NBR)
+v1(X_BHD, 3.45)                               # VIN up to the VIN well's bottom rail
+m2v(X_BHD, 3.45, 22.72)
+v1(X_BHD, 22.72)
+
+# --- bias-ready detector under the right column: XMk, XMgst, XMkl in its own VIN well, XCk ------------
+# The free ground under XCg2, next to XMbh's NB and VIN, keeps NBR a few um long on Metal1.
+# XMk (NBR NB VSS) w=10u l=1u turned: NB gate contact at its left end, on XMbh's source; bottom strip VSS
+# to the rail, top strip NBR. XMgst (GB NBR VSS) w=0.3u l=4u just above, its gate on that strip.
+XC_K, Y_K = 18.6, 1.3
+dev_r90("nmosHV", 10.0, 1.0, XC_K, Y_K)
+X_KG = XC_K - 5.22
+contact_via(X_KG, Y_NBK)
+rect(top, "Metal2", X_BHS - 0.1, Y_NBK - 0.1, X_KG, Y_NBK + 0.1)
+for x in (15.2, 18.6, 22.0):
+    m1(x - 0.2, 0.3, x + 0.2, Y_K + 0.23)
+X_GS, Y_GS = 14.0, 3.7
+dev("nmosHV", 0.3, 4.0, X_GS, Y_GS)
+gate_contact(gate(X_GS, 0, 4.0), Y_GS - 0.18, Y_GS - 0.45)
+m1(gate(X_GS, 0, 4.0) - 0.13, Y_K + 1.5, gate(X_GS, 0, 4.0) + 0.13, Y_GS - 0.45)
+pad(col(X_GS, 0, 4.0), Y_GS + 0.15)
+v1(col(X_GS, 0, 4.0), Y_GS + 0.15)            # XMgst source: VSS on Metal2 down to XMk's bottom strip
+m2v(col(X_GS, 0, 4.0), Y_K + 0.15, Y_GS + 0.15)
+pad(col(X_GS, 0, 4.0), Y_K + 0.15)
+v1(col(X_GS, 0, 4.0), Y_K + 0.15)
+X_GB = col(X_GS, 1, 4.0)                      # GB on Metal2 from XMgst's drain up to the XMrep row
+pad(X_GB, Y_GS + 0.15)
+v1(X_GB, Y_GS + 0.15)
+# XMkl (NBR VIN VIN VIN) w=2u l=0.5u in a small VIN well with its own tie, so NBR need not climb to the
+# VIN well: drain NBR down to XMk's strip, source and gate on the tie
+X_KL, Y_KL = 20.22, 4.4
+dev("pmosHV", 2.0, 0.5, X_KL, Y_KL)
+pcell(top, "ntap1", {"w": "1.5u", "l": "1u"}, X_KL, 7.0)
+rect(top, "NWell", X_KL - 0.7, Y_KL - 0.7, X_KL + 2.2, 8.7)
+colm1(X_KL, 0, 0.5, Y_K + 1.5, Y_KL)
+gate_contact(gate(X_KL, 0, 0.5), Y_KL + 2.18, Y_KL + 2.3)
+m1(gate(X_KL, 0, 0.5) - 0.13, Y_KL + 1.9, col(X_KL, 1, 0.5) + 0.08, 7.1)
+Y_VK = 4.81                                   # VIN on Metal3: XMbh's drain, XMkl, XCk's top plate
+v2(X_BHD, Y_VK)
+pad(col(X_KL, 1, 0.5), Y_VK)
+v1(col(X_KL, 1, 0.5), Y_VK)
+v2(col(X_KL, 1, 0.5), Y_VK)
+m3h(Y_VK, X_BHD, 23.7)
+rect(top, "ThickGateOx", 7.7, 1.0, 24.0, 9.0)
 
 # XMjs1 (J1 NB VSS) w=1u l=1u, XMp1 (X1 NB VSS) w=2u l=1u, one gate poly; XMw1 (G1 J1 X1) w=1u l=0.5u
 X_MS = -11.5
@@ -329,7 +374,7 @@ m2v(X_G1M, Y_NBL, Y_G1)
 Y_VW = 21.6                                   # n-well bottom
 Y_VT0, Y_VT1 = 22.22, 30.75                   # ntap rails
 YM, YB, YK = 23.7, 25.5, 32.3                 # Mo row, Mb row, XMku1
-X_VL, X_VR = -10.2, 9.7                       # bottom rail's ends
+X_VL, X_VR = -10.2, 21.5                      # bottom rail's ends: out under the right column for the XMrep row
 pcell(top, "ntap1", {"w": "%.2fu" % (X_VR - X_VL), "l": "1u"}, X_VL, Y_VT0)
 m1(X_VL, Y_VT0 + 0.03, X_VR, Y_VT0 + 0.97)
 pcell(top, "ntap1", {"w": "29.54u", "l": "1u"}, -20.34, Y_VT1)
@@ -396,7 +441,6 @@ dev("pmosHV", 0.3, 40.0, -20.34, YK)
 colm1(-20.34, 0, 40.0, Y_VT1 + 0.9, YK)
 gate_contact(0.0, YK + 0.48, YK + 0.65)
 contact_via(0.0, YK + 0.65)
-m2v(0.0, Y_NBV, YK + 0.65)                                    # PB: XMnp drain, XMpb drain, XMku1 gate
 X_KD = col(-20.34, 1, 40.0)
 pad(X_KD, YK + 0.15)
 v1(X_KD, YK + 0.15)
@@ -407,9 +451,66 @@ m2v(X_K1, Y_MG, Y_K1)
 v2(X_K1, Y_K1)
 m3h(Y_K1, X_K1, X_KD)
 
+# XMrep | XMcg: D | rep rep cg rep rep | D, hv PMOS w=1u l=1u turned on end in the VIN well (their bulk),
+# out under the right column beside PB's track. XMcg is one more finger in line with its replica's four
+# (XMrep at four times its W/L), in their middle, on one gate poly, so the two match in orientation and
+# gradient; sources below, drains above. Rep sources PB, drains GB (its diode, by
+# the gate contact in the left gap); XMcg source IBIAS (the pin), drain IB.
+Y_R = 24.2
+X_RD = [11.0, 20.6]                           # dummies, all on VIN
+X_REP = [12.6, 14.2, 17.4, 19.0]
+X_CG = 15.8
+for xc in X_RD + X_REP + [X_CG]:
+    dev_r90("pmosHV", 1.0, 1.0, xc, Y_R)
+poly(X_REP[0] - 0.68, Y_R + 0.34, X_REP[3] + 0.68, Y_R + 1.34)      # GB gate over the five
+for x1, x2 in ((X_REP[0], X_REP[1]), (X_REP[2], X_REP[3])):      # pairs: sources and drains joined
+    m1(x1 - 0.5, Y_R + 0.07, x2 + 0.5, Y_R + 0.23)
+    m1(x1 - 0.5, Y_R + 1.45, x2 + 0.5, Y_R + 1.61)
+poly_contact(top, 13.4, Y_R + 0.84)                               # diode: gate to the left pair's drains
+m1(13.32, Y_R + 0.84, 13.48, Y_R + 1.61)
+m1(14.4, Y_R + 1.45, 14.7, Y_R + 2.2)                             # the two pairs' drains joined over XMcg
+m1(14.4, Y_R + 1.9, 17.2, Y_R + 2.2)
+m1(16.9, Y_R + 1.45, 17.2, Y_R + 2.2)
+for x in (13.4, 17.4):                                            # PB from Metal3 to the pairs' sources
+    pad(x, Y_R + 0.15)
+    v1(x, Y_R + 0.15)
+    v2(x, Y_R + 0.15)
+m3h(Y_R + 0.2, 0.0, 17.4)                                         # PB, from XCpb's lead
+Y_IBR = 23.6                                                      # IB: Metal3 over the rail to XMcg
+v2(X_IB, Y_IBR)
+m3h(Y_IBR, X_IB, X_CG)
+v2(X_CG, Y_IBR)
+m2v(X_CG, Y_IBR, Y_R + 0.15)
+pad(X_CG, Y_R + 0.15)
+v1(X_CG, Y_R + 0.15)
+pad(X_CG, Y_R + 1.53)                                             # IBIAS: XMcg's source up to the pin
+v1(X_CG, Y_R + 1.53)
+m2v(X_CG, Y_R + 1.53, Y_R + 3.0)
+v2(X_CG, Y_R + 3.0)
+m3h(Y_R + 3.0, X_CG, X_CG + 1.0)
+pin(top, "Metal3", "IBIAS", X_CG + 0.5, Y_R + 2.85, X_CG + 1.0, Y_R + 3.15)
+pad(X_GB, Y_R + 1.53)                                             # GB from XMgst and XMnp
+v1(X_GB, Y_R + 1.53)
+for s in (1, -1):                                                 # dummies: gate, source, drain to the rail
+    xs = X_RD[0] - 0.72 if s > 0 else X_RD[1] + 0.72
+    poly_contact(top, xs, Y_R + 0.84)
+    m1(xs - 0.13, Y_VT0 + 0.9, xs + 0.13, Y_R + 1.61)
+    xd = X_RD[0] if s > 0 else X_RD[1]
+    m1(min(xs, xd), Y_R + 0.07, max(xs, xd), Y_R + 0.23)
+    m1(min(xs, xd), Y_R + 1.45, max(xs, xd), Y_R + 1.61)
+
+# GB: XMnp's drain on Metal2 up between the O wells, Metal3 across to XMgst's drain and the XMrep row
+Y_GB = 20.5
+m2v(0.0, Y_NBV, Y_GB)
+v2(0.0, Y_GB)
+m3h(Y_GB, 0.0, X_GB)
+v2(X_GB, Y_GB)
+m2v(X_GB, Y_GS + 0.15, Y_R + 1.53)
+
 # --- capacitors: cmim, top plate first ---------------------------------------------------------
-# Left column (Metal5 right edge XAL): XCg1 (INP/G1) 8u, XCb1 (INP/O1) 6u, tops joined.
-# Right column (Metal5 left edge XAR), bottoms on one VSS plate: XCg2 (G2) 8u, XCb2 (O2) 14u, XCk1 (K1) 5.77u.
+# Left column (Metal5 right edge XAL): XCg1 (INP/G1) 8u, XCb1 (INP/O1) 6u, tops joined; XCgb (GB/VIN) 11.5u
+# below them. Right column (Metal5 left edge XAR), bottoms on one VSS plate: XCg2 (G2) 8u, XCb2 (O2) 14u,
+# XCk1 (K1) 5.77u; XCk (VIN/NBR) 3u beside XCg2.
 # Over the VIN well, bottoms on VIN: XCd1 (DI1) 4u | XCpb (PB) 4.9u | XCd2 (DI2) 4u, mirrored.
 XI_L, XI_R = XAL + 0.61, XAR - 0.61           # Metal5 islands of the column caps' leads
 XB_L, XB_R = XAL - 0.3, XAR + 0.3             # bottom-plate vias, in the Metal5 margin
@@ -436,6 +537,8 @@ cap_bottom(XB_L, 23.9)                        # XCb1: O1
 m3h(23.9, XB_L, -4.8)
 v2(-4.8, 23.9)
 Y_CV = 31.3                                   # top of the VIN-well caps' Metal5
+Y_PB = Y_CV - 6.71                            # XCpb's lead on Metal3
+m2v(0.0, Y_PB, YK + 0.65)                     # PB: XMpb drain, XCpb, XMku1 gate
 tpb = cap(4.9, -2.45, Y_CV - 0.6 - 4.9)       # XCpb
 cap_top(0.0, Y_CV - 6.1 - 0.61, y_plate=tpb[1])
 for s in (1, -1):
@@ -449,6 +552,25 @@ for s in (1, -1):
 cap_bottom(-2.75, Y_CV - 0.3, down_to_m1=True)    # XCpb: VIN
 v2(0.0, Y_CV - 6.1 - 0.61)
 m2fill(0.0, Y_CV - 6.1 - 0.61, YB - 0.45)
+
+# XCgb (GB/VIN) 11.5u in the left column under XCg1, over XMjs1, XMp1 and XMw1: the one free place
+# for its size inside the block's outline. Top plate GB by
+# Metal3 to XMnp's drain line; bottom plate VIN by Metal4 up the left edge to the VIN well's top rail.
+tgb = cap(11.5, XCL + 0.6, 0.6)
+cap_top(tgb[2] + 1.29, 9.0, x_plate=tgb[2])
+m3h(9.0, tgb[2] + 1.29, 0.0)
+v2(0.0, 9.0)
+X_GBV = XCL + 2.0
+v4(X_GBV, 12.4)
+rect(top, "Metal4", X_GBV - 0.15, 12.4, X_GBV + 0.15, Y_VT1 + 0.5)
+v3(X_GBV, Y_VT1 + 0.5)
+v2(X_GBV, Y_VT1 + 0.5)
+v1(X_GBV, Y_VT1 + 0.5)
+# XCk (VIN/NBR) 3u beside XCg2, over XMk's right end: bottom plate NBR straight down to XMk's drain
+# strip, top plate VIN up to the detector's VIN track.
+tk = cap(3.0, 22.2, 0.6)
+cap_bottom(21.9, Y_K + 1.53, down_to_m1=True)
+cap_top(23.7, Y_VK, y_plate=tk[3])
 
 pin(top, "Metal1", "VSS", XCL + 0.6, 0.0, XCL + 1.1, 0.6)
 
