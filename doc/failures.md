@@ -252,7 +252,7 @@ release rows above. In the run with the extracted meter every sample settled (13
 slow_cold sample 2); those samples draw their mismatch differently, so the mode seen in sample 21
 was not mended and may come back under another draw.
 
-## Charge drawn from the bias pin by a supply edge (open: line_low, line_low_mc, dip_recovery_mc)
+## Charge drawn from the bias pin by a supply edge (mended by the common-gate input, next section)
 With the meter simulated from its extraction, the nominal line_low row missed at fast_hot by 1 mV
 (0.8989 V; the meter's schematic gave 0.89997 V in the same bench, `signoff sim ... line --corner
 fast_hot --schematic`). The lowest point is not a supply edge but the 1 mA step at 2.8 ms, at VIN =
@@ -339,6 +339,48 @@ Every version of the pump traded the line rows against the dip rows: a restored 
 dip's rising edge full, and the bounce that follows is pg_boost's (see "A discharge that
 fires the pull-down", above). The pump remains the candidate for the bias pin once that bounce
 is mended by a means that leaves the wakes alone, which XMzb did not.
+
+## A bias input that follows VIN (open: nb_line)
+The fix of the section above is in ssf_meter: the IBIAS pin is the source of a common gate XMcg,
+whose gate GB is the PB branch's current one diode (XMrep, a 4x replica of XMcg) below PB, so the
+pin sits VSG(XMpb) less about 50 mV below VIN (0.41 / 0.51 / 0.27 V at tt / slow_cold / fast_hot,
+operating points by hand) and follows a supply edge; XMref's drain is now an inner node IB. The
+design met these failures on the way, each found by ngspice runs by hand of a copy of the line
+deck at fast_hot with the schematic, reading NB 20, 100 and 300 us after each edge:
+- A separate gate branch (a weak PMOS diode at 50 pA and a strong common gate, 10u/0.5u) put the
+  pin only 0.18 to 0.24 V below VIN: the common gate's bulk is on VIN, and its body effect took
+  about 0.1 V. The replica in the PB branch has the same body effect and costs no current.
+- With about 30 fF on GB, NB oscillated at about 4 kHz (25 mV): a rise of NB pulled GB and the pin
+  down, the bias source's 100 fF then pushed charge through XMcg into IB, and NB rose further.
+  Fix: 0.2 pF from GB to VIN (XCgb), so NB cannot move the pin fast.
+- With GB at VIN at power-up the pin current had no path and NB stayed at 0 V. Fix: a bias-ready
+  detector as in pg_boost (NBR follows VIN through XCk until NB is up), whose XMgst pulls GB down.
+- The beta helper sits above IB, and IB must stay below the pin: at slow_cold with the old
+  1u/1u helper IB was 0.01 V below the pin, and XMcg was in triode. A helper at w=10u l=0.5u gave
+  room but moved NB 25 mV 20 us after a rising edge (its drain is VIN); w=16u l=4u moved it 10 mV
+  but the pin's 100 pA alone then charged its gate at power-up, and the start-up at slow_cold took
+  2145 us (`signoff sim signoff/reveille_ldo.toml startup --corner slow_cold --schematic`). Kept:
+  w=4u l=4u, 1072 us in the same command; XMcg is in light triode at slow_cold and 1.5 V, where
+  the pin still follows VIN.
+With the new input the nominal line bench at fast_hot gave 0.939 V (0.900 V before), and 30
+mismatch samples at each corner (`signoff sim signoff/reveille_ldo.toml line dip --samples 30
+--schematic`) met line_low_mc (0.920 V at worst) and dip_recovery_mc (1.76 % at worst), on the
+meter's schematic; the CI run's figures on the redrawn meter are in the design review.
+
+NB still moves 8 to 11 mV 20 us after a 0.5 V edge, against the 5 mV of the row nb_line. Three
+attempts, by hand on the same deck:
+- Attempt 1, the helper's size: w=10u l=0.5u 25 mV, w=16u l=4u 10 mV, w=4u l=4u 11 mV, w=4u
+  l=8u 8.7 mV, w=8u l=8u 8.2 mV. The longer helpers leave IB 9 to 18 mV below the pin at
+  slow_cold.
+- Attempt 2, a cap from NB to VSS: 0.2 pF 8.2 mV; 0.5 pF 5.7 mV, but NB then wandered by 6 mV
+  over milliseconds after the 1 mA steps, and the same 1 pF on NB cost ripple_mc before.
+- Attempt 3, a smaller ready detector in the meter (XMk w=2u, XCk 6 fF, with the w=16u l=4u
+  helper): 9.9 mV against 9.5 mV, no better.
+Which part moves NB, from the same deck with one block's supply held at a quiet 1.5 V: the
+helper's drain on VIN gives about 4 mV, pg_boost's NB-gated devices whose drains follow VIN (its
+PB branch and its own ready detector) about 3 mV, the rest of the meter 2 to 4 mV, tail_mirror
+and error_amp nothing measurable. The helper needs a drain that holds through an edge and enough
+room above NB at slow_cold; pg_boost's share goes with its rebuild.
 
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
