@@ -4,44 +4,61 @@
 .include sources.inc
 .include lv_nodes.inc
 
-* 1.5 V from the end of the ramp; steps at 2.0, 2.4, 3.2, 3.6 and 4.0 ms
-Vsup vin 0 PWL(0 0 100u 1.5 2.0m 1.5 2.01m 2.0 2.4m 2.0 2.41m 1.5 3.2m 1.5 3.21m 2.0 3.6m 2.0 3.61m 1.5
-+ 4.0m 1.5 4.01m 2.0)
+* The run starts from the operating point at 1.5 V and 100 nA: start-up is judged by the startup
+* and wake benches. 100 us of that point come before the first step, then steps at 0.1, 0.5, 1.3,
+* 1.7 and 2.1 ms
+Vsup vin 0 PWL(0 1.5 0.1m 1.5 0.11m 2.0 0.5m 2.0 0.51m 1.5 1.3m 1.5 1.31m 2.0 1.7m 2.0 1.71m 1.5
++ 2.1m 1.5 2.11m 2.0)
 Cbias vin ibias 100f
 Xdut vin vout vsense vref ibias 0 reveille_ldo
 Rwire vout vsense 1
 Cload vout 0 100p
 
-* load: 100 nA, 1 mA from 2.8 ms, 100 nA again at 4.1 ms, 10 us edges, nothing near 0 V as logic
-Vlevel level 0 PWL(0 100n 2.8m 100n 2.81m 1m 4.1m 1m 4.11m 100n)
+* load: 100 nA, 1 mA from 0.9 ms, 100 nA again at 2.2 ms, 10 us edges, nothing near 0 V as logic
+Vlevel level 0 PWL(0 100n 0.9m 100n 0.91m 1m 2.2m 1m 2.21m 100n)
 Bload vout 0 I = V(level)*0.5*(1 + tanh((V(vout) - 0.15)/40m))
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vout vin level
-tran 50n 4.5m 0 1u
+* VOUT for the figures and NB for the operating point; the lv nodes come from lv_nodes.inc
+save vout v(xdut.nb)
+tran 50n 2.6m 0 1u
 wrdata lv.txt all
-meas tran line_min_v min v(vout) from=2m to=4.5m
-meas tran line_max_v max v(vout) from=2m to=4.5m
+
+* the operating point the run starts from, and how far VOUT and NB move from it in the 100 us before
+* the first step (python3 -m reveille.post line fails the run if that point is not the settled one)
+meas tran op_vout_v find v(vout) at=0
+meas tran op_nb_v find v(xdut.nb) at=0
+meas tran op_low min v(vout) from=0 to=0.1m
+meas tran op_high max v(vout) from=0 to=0.1m
+let op_settle_mv = 1e3*max(op_high - op_vout_v, op_vout_v - op_low)
+print op_settle_mv
+meas tran op_nb_low min v(xdut.nb) from=0 to=0.1m
+meas tran op_nb_high max v(xdut.nb) from=0 to=0.1m
+let op_nb_settle_mv = 1e3*max(op_nb_high - op_nb_v, op_nb_v - op_nb_low)
+print op_nb_settle_mv
+
+meas tran line_min_v min v(vout) from=0.1m to=2.6m
+meas tran line_max_v max v(vout) from=0.1m to=2.6m
 
 * deviation from the value just before each step, over the 300 us after it (100 us for the last,
 * which the release ends)
-meas tran before1 find v(vout) at=1.999m
-meas tran low1 min v(vout) from=2m to=2.3m
-meas tran high1 max v(vout) from=2m to=2.3m
-meas tran before2 find v(vout) at=2.399m
-meas tran low2 min v(vout) from=2.4m to=2.7m
-meas tran high2 max v(vout) from=2.4m to=2.7m
-meas tran before3 find v(vout) at=3.199m
-meas tran low3 min v(vout) from=3.2m to=3.5m
-meas tran high3 max v(vout) from=3.2m to=3.5m
-meas tran before4 find v(vout) at=3.599m
-meas tran low4 min v(vout) from=3.6m to=3.9m
-meas tran high4 max v(vout) from=3.6m to=3.9m
-meas tran before5 find v(vout) at=3.999m
-meas tran low5 min v(vout) from=4.0m to=4.1m
-meas tran high5 max v(vout) from=4.0m to=4.1m
+meas tran before1 find v(vout) at=0.099m
+meas tran low1 min v(vout) from=0.1m to=0.4m
+meas tran high1 max v(vout) from=0.1m to=0.4m
+meas tran before2 find v(vout) at=0.499m
+meas tran low2 min v(vout) from=0.5m to=0.8m
+meas tran high2 max v(vout) from=0.5m to=0.8m
+meas tran before3 find v(vout) at=1.299m
+meas tran low3 min v(vout) from=1.3m to=1.6m
+meas tran high3 max v(vout) from=1.3m to=1.6m
+meas tran before4 find v(vout) at=1.699m
+meas tran low4 min v(vout) from=1.7m to=2.0m
+meas tran high4 max v(vout) from=1.7m to=2.0m
+meas tran before5 find v(vout) at=2.099m
+meas tran low5 min v(vout) from=2.1m to=2.2m
+meas tran high5 max v(vout) from=2.1m to=2.2m
 let dev1 = max(high1 - before1, before1 - low1)
 let dev2 = max(high2 - before2, before2 - low2)
 let dev3 = max(high3 - before3, before3 - low3)

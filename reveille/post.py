@@ -22,6 +22,13 @@ IQ_SETTLED_V = 1e-3
 IQ_WINDOW_S = 200e-6
 # VOUT is read this long after a release, against the light-load operating point
 RELEASE_S = 50e-6
+# The event benches (dip, line, burst, rewake) start from the operating point at their first supply
+# and load, not from a start-up, and hold it for 100 us before the first event: VOUT and NB must stay
+# within this of their values at t = 0 over that segment.
+OP_SETTLED_V = 2e-3
+# ngspice's line when a failed operating point falls back to a transient ([spice] init's optran):
+# such a point is used only where VOUT and NB then hold as above, and the output says where it came from
+TRANSIENT_OP = "transient op started"
 
 
 def _line(name, value):
@@ -71,8 +78,35 @@ def _stress(folder, files=("lv.txt",)):
     return [_line("lv_max_v", volts), f"note: lv_max_v: across {device}"]
 
 
-def lv(folder, env):
-    return _stress(folder)
+def _operating_point(folder):
+    """Check that an event bench started from the settled regulation point that the deck printed."""
+    path = folder / "run.log"
+    vout = measure.read_log_value(path, "op_vout_v")
+    nb = measure.read_log_value(path, "op_nb_v")
+    moved = {node: measure.read_log_value(path, name) / MV
+             for node, name in (("VOUT", "op_settle_mv"), ("NB", "op_nb_settle_mv"))}
+    with _about(path):
+        _regulated("op_vout_v", vout)
+        for node, value in moved.items():
+            if not value <= OP_SETTLED_V:
+                raise MeasureError(f"{node} moves up to {value * MV:.3g} mV from its operating point in the "
+                                   f"segment before the first event, above {OP_SETTLED_V * MV:g} mV: the run "
+                                   "does not start from a settled point")
+        fallback = TRANSIENT_OP in path.read_text(errors="replace").lower()
+    lines = [f"note: started from the operating point VOUT = {vout:.5g} V, NB = {nb:.4g} V; VOUT within "
+             f"{moved['VOUT'] * MV:.2g} mV and NB within {moved['NB'] * MV:.2g} mV of it until the first event"]
+    if fallback:
+        lines.append("note: the operating point did not converge; it is the end of ngspice's transient "
+                     "fallback, which held as above")
+    return lines
+
+
+def event(folder, env):
+    return _operating_point(folder)
+
+
+def event_lv(folder, env):
+    return _operating_point(folder) + _stress(folder)
 
 
 def stb(folder, env):
@@ -225,7 +259,8 @@ def pa_top_startup(folder, env):
     return _startups(folder)
 
 
-BENCHES = {"lv": lv, "iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter,
+BENCHES = {"iq": iq, "stb": stb, "wake": wake, "startup": startup, "dropout": dropout, "meter": meter,
+           "dip": event_lv, "line": event_lv, "burst": event, "rewake": event,
            "pa_startup": pa_startup, "pa_wake": pa_wake, "pa_top_startup": pa_top_startup}
 
 

@@ -194,6 +194,69 @@ def test_iq_on_a_moving_output(tmp_path):
     assert "up to 1.1 mV from its operating point" in result.stderr
 
 
+# event benches: the operating point that dip, line, burst and rewake start from
+
+OP_NOTE = ("note: started from the operating point VOUT = 1.2004 V, NB = 0.3601 V; VOUT within 0.5 mV "
+           "and NB within 0.25 mV of it until the first event")
+FALLBACK_NOTE = ("note: the operating point did not converge; it is the end of ngspice's transient "
+                 "fallback, which held as above")
+
+
+@pytest.mark.parametrize("bench", ["burst", "rewake"])
+def test_event(bench):
+    assert printed(run_post(bench, POST)) == [OP_NOTE]
+
+
+@pytest.mark.parametrize("bench", ["dip", "line"])
+def test_event_with_stress(bench):
+    # the stress case's lv.txt, as in the wake bench
+    assert printed(run_post(bench, POST)) == [OP_NOTE, ("lv_max_v", pytest.approx(1.55)),
+                                              "note: lv_max_v: across xdut.xa.xm1"]
+
+
+def with_log(tmp_path, old, new):
+    folder = copy_cases(tmp_path)
+    text = (folder / "run.log").read_text()
+    assert old in text
+    (folder / "run.log").write_text(text.replace(old, new))
+    return folder
+
+
+def test_event_settled_at_the_bound(tmp_path):
+    folder = with_log(tmp_path, "op_settle_mv = 5.000000e-01\nop_nb_settle_mv = 2.500000e-01",
+                      "op_settle_mv = 2.000000e+00\nop_nb_settle_mv = 2.000000e+00")
+    assert printed(run_post("burst", folder))[0].endswith(
+        "VOUT within 2 mV and NB within 2 mV of it until the first event")
+
+
+@pytest.mark.parametrize("bench", ["dip", "burst"])
+def test_event_from_the_transient_fallback(tmp_path, bench):
+    # ngspice's lines when the operating point falls back to a transient (optran): the point is
+    # used, since it held, and the output says where it came from
+    folder = with_log(tmp_path, "iq_vout_op", "Note: Transient op started\nNote: Transient op finished "
+                      "successfully\niq_vout_op")
+    values = printed(run_post(bench, folder))
+    assert values[:2] == [OP_NOTE, FALLBACK_NOTE]
+
+
+@pytest.mark.parametrize("bench", ["dip", "line", "burst", "rewake"])
+@pytest.mark.parametrize("old, new, message", [
+    ("op_vout_v           =  1.200400e+00", "op_vout_v = 1.130000e+00", "op_vout_v = 1.13 V is not a regulated output"),
+    ("op_vout_v           =  1.200400e+00", "op_vout_v = 1.270000e+00", "op_vout_v = 1.27 V is not a regulated output"),
+    ("op_settle_mv = 5.000000e-01", "op_settle_mv = 2.100000e+00", "VOUT moves up to 2.1 mV from its operating point"),
+    ("op_nb_settle_mv = 2.500000e-01", "op_nb_settle_mv = 7.000000e+00", "NB moves up to 7 mV from its operating point"),
+    ("op_nb_v             =  3.601300e-01\n", "", "no line 'op_nb_v = <value>'"),
+    ("op_nb_settle_mv = 2.500000e-01\n", "", "no line 'op_nb_settle_mv = <value>'"),
+    ("op_settle_mv = 5.000000e-01", "op_settle_mv = 5.0e-01mV", "op_settle_mv = '5.0e-01mV' is not a number"),
+    ("op_vout_v           =  1.200400e+00", "op_vout_v = 1.200400e+00\nop_vout_v = 1.250000e+00",
+     "op_vout_v is printed with different values")])
+def test_event_from_no_settled_point(tmp_path, bench, old, new, message):
+    folder = with_log(tmp_path, old, new)
+    result = run_post(bench, folder)
+    assert result.returncode != 0 and result.stdout == ""
+    assert message in result.stderr
+
+
 # dropout
 
 def test_dropout():
@@ -246,7 +309,8 @@ def test_meter_slower_step_either_way(tmp_path):
 @pytest.mark.parametrize("bench, name", [
     ("stb", "stb_light.txt"), ("stb", "stb_heavy.txt"), ("wake", "wake.txt"), ("wake", "run.log"),
     ("startup", "startup.txt"), ("startup", "instant.txt"), ("startup", "lv_instant.txt"),
-    ("lv", "lv.txt"), ("lv", "cells.spice"), ("lv", "run.sp"), ("iq", "iq.txt"), ("dropout", "dropout.txt"), ("meter", "meter_dc.txt"),
+    ("dip", "lv.txt"), ("line", "cells.spice"), ("dip", "run.sp"), ("burst", "run.log"), ("line", "run.log"),
+    ("iq", "iq.txt"), ("dropout", "dropout.txt"), ("meter", "meter_dc.txt"),
     ("meter", "meter_down.txt")])
 def test_missing_file(tmp_path, bench, name):
     folder = copy_cases(tmp_path)
@@ -258,7 +322,7 @@ def test_missing_file(tmp_path, bench, name):
 
 @pytest.mark.parametrize("bench, name, how", [
     ("stb", "stb_heavy.txt", "token"), ("wake", "wake.txt", "row"),
-    ("startup", "startup.txt", "token"), ("lv", "lv.txt", "row"), ("iq", "iq.txt", "row"), ("dropout", "dropout.txt", "token"),
+    ("startup", "startup.txt", "token"), ("line", "lv.txt", "row"), ("iq", "iq.txt", "row"), ("dropout", "dropout.txt", "token"),
     ("meter", "meter_up.txt", "row")])
 def test_garbled_file(tmp_path, bench, name, how):
     folder = copy_cases(tmp_path)

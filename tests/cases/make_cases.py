@@ -71,6 +71,10 @@ VOUT_OP_IQ = 1.2005
 IQ_POINTS = [(0.0, 0.0), (5.5e-3, 1.25), (5.7e-3, 1.2009), (5.85e-3, 1.2009), (5.86e-3, 1.2012),
              (5.87e-3, 1.2009), (6.0e-3, 1.2009)]
 
+# Event benches (dip, line, burst, rewake): the operating point each run starts from, as the deck
+# prints it, and how far VOUT and NB moved from it before the first event
+OP_VOUT, OP_NB, OP_SETTLE_MV, OP_NB_SETTLE_MV = 1.2004, 0.36013, 0.5, 0.25
+
 # Meter: log i a parabola around MIN_DV, 10x at +-60 mV from it
 I_MIN, MIN_DV, WIDTH_10X = 2e-10, 3.3e-3, 0.06
 STEP_UP = {"i_points": [(0.0, 2e-10), (1.5e-6, 2e-10), (3.5e-6, 4e-9), (10e-6, 4e-9)], "dv": 0.225}
@@ -175,6 +179,14 @@ def iq():
         out.write(f"iq_vout_op = {VOUT_OP_IQ:.6e}\n")
 
 
+def event():
+    with open(HERE / "run.log", "a") as out:
+        out.write(f"op_vout_v           =  {OP_VOUT:.6e}\n"
+                  f"op_nb_v             =  {OP_NB:.6e}\n"
+                  f"op_settle_mv = {OP_SETTLE_MV:.6e}\n"
+                  f"op_nb_settle_mv = {OP_NB_SETTLE_MV:.6e}\n")
+
+
 def dropout():
     vin = 1.8 - 0.01 * np.arange(81)
     vout = np.where(vin >= 1.4, 1.2 + 0.01 * (1.8 - vin), vin - 0.196)
@@ -202,5 +214,6 @@ if __name__ == "__main__":
     startup()
     stress()
     iq()
+    event()
     dropout()
     meter()
