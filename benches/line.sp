@@ -21,7 +21,8 @@ Bload vout 0 I = V(level)*0.5*(1 + tanh((V(vout) - 0.15)/40m))
 .control
 set wr_singlescale
 set wr_vecnames
-* VOUT for the figures and NB for the operating point; the lv nodes come from lv_nodes.inc
+* VOUT for the figures and NB, the bias bus, for the operating point and nb_dev_mv; the lv nodes
+* come from lv_nodes.inc
 save vout v(xdut.nb)
 tran 50n 2.6m 0 1u
 wrdata lv.txt all
@@ -66,4 +67,24 @@ let dev4 = max(high4 - before4, before4 - low4)
 let dev5 = max(high5 - before5, before5 - low5)
 let line_dev_mv = 1e3*max(max(max(dev1, dev2), max(dev3, dev4)), dev5)
 print line_dev_mv
+
+* NB, the bias bus, 20 us after the start of each 10 us supply edge against its value just before
+* that edge; nb_dev_mv is the largest change over the five edges
+meas tran nb_before1 find v(xdut.nb) at=0.099m
+meas tran nb_after1 find v(xdut.nb) at=0.12m
+meas tran nb_before2 find v(xdut.nb) at=0.499m
+meas tran nb_after2 find v(xdut.nb) at=0.52m
+meas tran nb_before3 find v(xdut.nb) at=1.299m
+meas tran nb_after3 find v(xdut.nb) at=1.32m
+meas tran nb_before4 find v(xdut.nb) at=1.699m
+meas tran nb_after4 find v(xdut.nb) at=1.72m
+meas tran nb_before5 find v(xdut.nb) at=2.099m
+meas tran nb_after5 find v(xdut.nb) at=2.12m
+let nb_dev1 = abs(nb_after1 - nb_before1)
+let nb_dev2 = abs(nb_after2 - nb_before2)
+let nb_dev3 = abs(nb_after3 - nb_before3)
+let nb_dev4 = abs(nb_after4 - nb_before4)
+let nb_dev5 = abs(nb_after5 - nb_before5)
+let nb_dev_mv = 1e3*max(max(max(nb_dev1, nb_dev2), max(nb_dev3, nb_dev4)), nb_dev5)
+print nb_dev_mv
 .endc
