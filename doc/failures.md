@@ -367,8 +367,12 @@ mismatch samples at each corner (`signoff sim signoff/reveille_ldo.toml line dip
 --schematic`) met line_low_mc (0.920 V at worst) and dip_recovery_mc (1.76 % at worst), on the
 meter's schematic; the CI run's figures on the redrawn meter are in the design review.
 
-NB still moves 8 to 11 mV 20 us after a 0.5 V edge, against the 5 mV of the row nb_line. Three
-attempts, by hand on the same deck:
+NB still moves 8 to 11 mV 20 us after a 0.5 V edge at fast_hot on the schematic, and more on the
+redrawn meter's extraction: nb_dev_mv 18.1 / 31.1 / 15.8 mV at tt / slow_cold / fast_hot (`signoff
+sim signoff/reveille_ldo.toml line --samples 0`, with the shortened line bench), always on the
+rising edges, against the 5 mV of the row nb_line. At slow_cold XMcg is in light triode at 1.5 V,
+so the pin follows a rising edge 14 mV short (VIN - IBIAS 0.493 to 0.507 V) and pushes about 1.4 fC
+into IB. Four attempts, by hand on the same deck:
 - Attempt 1, the helper's size: w=10u l=0.5u 25 mV, w=16u l=4u 10 mV, w=4u l=4u 11 mV, w=4u
   l=8u 8.7 mV, w=8u l=8u 8.2 mV. The longer helpers leave IB 9 to 18 mV below the pin at
   slow_cold.
@@ -376,6 +380,9 @@ attempts, by hand on the same deck:
   over milliseconds after the 1 mA steps, and the same 1 pF on NB cost ripple_mc before.
 - Attempt 3, a smaller ready detector in the meter (XMk w=2u, XCk 6 fF, with the w=16u l=4u
   helper): 9.9 mV against 9.5 mV, no better.
+- Attempt 4, XMrep at eight times XMcg (w=8u ng=8) for more room above IB at slow_cold (0.023
+  against 0.014 V): at slow_cold on the schematic 18 mV against 24 mV. Not kept: it brings VIN -
+  IBIAS at fast_hot toward the source's 0.25 V, and the drawn replica has four fingers.
 Which part moves NB, from the same deck with one block's supply held at a quiet 1.5 V: the
 helper's drain on VIN gives about 4 mV, pg_boost's NB-gated devices whose drains follow VIN (its
 PB branch and its own ready detector) about 3 mV, the rest of the meter 2 to 4 mV, tail_mirror
