@@ -389,6 +389,22 @@ PB branch and its own ready detector) about 3 mV, the rest of the meter 2 to 4 m
 and error_amp nothing measurable. The helper needs a drain that holds through an edge and enough
 room above NB at slow_cold; pg_boost's share goes with its rebuild.
 
+### dip_recovery_mc with the new input (open)
+On the redrawn meter's extraction, with the dip bench starting from its operating point, 2 of 90
+mismatch samples miss dip_recovery_mc (`signoff sim signoff/reveille_ldo.toml line dip --samples
+30`): 3.24 % in slow_cold sample 10 and 2.94 % in tt sample 10, both on the first dip, at 100 nA
+(5 of 90 before, 3.73 % at worst). The saved nodes of slow_cold sample 10 (its deck rerun by hand)
+show pg_boost's bounce ("A discharge that fires the pull-down" above): the dip's rising edge lifts
+VOUT to 1.33 V, the discharge pulls it to 1.10 V, the pull-down fires, and VOUT then stands at
+1.27 V and decays through the 100 nA load for about 400 us. NB moves 25 mV in that bounce. Three
+attempts on the new input, ideal capacitors added to the two samples' decks:
+- 0.2 pF from NB to VSS: 3.77 % and 3.31 % (slow_cold and tt sample 10).
+- 0.5 pF from NB to VSS: 4.11 % and 3.55 %.
+- 0.1 pF more from GB to VIN: 3.17 % and 2.82 %.
+With the meter's schematic in place of its extraction the same two decks give 0.37 % and 0.47 %,
+but a schematic draws other mismatch for the meter's devices (the extraction splits them into
+other instances), so that is not the same sample. The row stays open for pg_boost's rebuild.
+
 ## The meter's static law on the extracted meter
 With ssf_meter simulated from its extraction, the meter bench's 1201-point dc sweep failed Newton,
 gmin stepping and source stepping at point after point, and each failed point fell back to a 20 ms
