@@ -32,7 +32,7 @@ block runs at each corner. doc/datasheet.md is the datasheet, with its curves in
 | VOUT | regulated output, 1.2 V |
 | VSENSE | Kelvin sense of VOUT, tied to it at the load |
 | VREF | 0.9 V reference |
-| IBIAS | 100 pA bias current, sunk from VIN's side |
+| IBIAS | 100 pA bias current, sunk from VIN's side; the pin follows VIN, 0.27 to 0.51 V below it |
 | VSS | ground |
 
 ssf_meter, tail_mirror and error_amp are drawn from the kit's PCells by layout/ and signed off on

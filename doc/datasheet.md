@@ -34,7 +34,7 @@ from their schematics, with the kit's junction areas and estimated wire loads.
 | VOUT | regulated output, 1.2 V, 100 nA to 1 mA | same |
 | VSENSE | Kelvin sense of VOUT, tied to it at the load | same |
 | VREF | 0.9 V reference, filtered (10 MOhm, 10 pF in the benches) | same |
-| IBIAS | 100 pA bias current, sourced into the pin from VIN's side | (internal) |
+| IBIAS | 100 pA bias current, sourced into the pin from VIN's side; the pin sits 0.27 to 0.51 V below VIN | (internal) |
 | IREF | (none) | 800 pA bias current, sunk out of the pin to VSS |
 | VSS | ground | same |
 
@@ -206,11 +206,11 @@ regulator settles later than (b); the cause was not traced.
   IR drop is regulated out. The divider draws 0.4 nA from it (5 nA at fast_hot).
 - **VREF** must come from a filtered nanopower reference. The benches use 10 MOhm and 10 pF,
   and the meter's bootstrap caps and the amplifier's gate load the pin.
-- **IBIAS** needs 100 pA sourced from VIN's side with a real compliance: in the operating point
-  the pin sits at 0.52 V (fast_hot) to 1.01 V (slow_cold). A source with capacitance to VIN loses
-  charge on every supply edge: 100 fF across it, as the benches have, holds NB about 70 mV low
-  for a few hundred microseconds after a falling edge, which causes the supply-step miss listed
-  under the limits. Prefer reveille_ldo_pa where the chip has a nanoamp bias.
+- **IBIAS** needs 100 pA sourced from VIN's side. The pin is the source of a common gate inside
+  the meter and sits a fixed voltage below VIN, so it follows a supply edge and no charge moves
+  through the source's own capacitance: VIN - IBIAS is 0.41 / 0.51 / 0.27 V at tt / slow_cold /
+  fast_hot (operating points of the regulator by hand, ngspice .op on the schematic). The source
+  needs that much compliance, at least 0.25 V; the benches' source has 100 fF across it.
 - **IREF** (reveille_ldo_pa) takes 800 pA sunk to VSS, with at least 0.15 V of compliance at the
   pin's side. Its level is about one PMOS VSG below VIN.
 - **Minimum load** is 100 nA. PG's clamp stops PG where the pass carries about 28 nA (from the
@@ -232,6 +232,7 @@ regulator settles later than (b); the cause was not traced.
 | Four-diode divider at beta = 0.75 with cap_cmim compensation (published: beta = 0.5) | 0.9 V reference for 1.2 V; the GOhm tap would otherwise put a pole inside the loop. |
 | The tail device beside its input diode in tail_mirror | The 4:1 ratio must match in layout, so both are in one row, interdigitated. |
 | Cc = 1.9 pF for 100 pF of load (published: 77 fF for 10 pF) | Sets the unity-gain frequency with the 2 nA tail and keeps the output pole above it. |
+| The IBIAS pin as the source of a common gate, biased one PB diode and a replica below VIN | With the pin on the NB reference's drain (two VGS above VSS), a 0.5 V falling supply edge drew 50 fC through the bias source's 100 fF, and 100 pA needed about 500 us to restore it, with NB 70 mV low meanwhile. |
 | On-chip bias: an R-2R ladder (÷8) instead of a 1:N mirror | A 100 pA output from a 1:N mirror of picoamp devices would not hold ±10 %; the ladder holds ±7.2 % at 3 sigma with 40 um² units. |
 
 ## Limits
