@@ -36,7 +36,7 @@ RUNS = ([("wake_fixed", "tt")]
 # Zoom of the wake cycle
 STEP_VIEW_S = (2.45e-3, 3.2e-3)
 STARTUP_VIEW_S = (0.0, 0.6e-3)
-# line.sp's steps lie between these times
+# the steps of benches/plots/line_step.sp (line.sp's, after a start-up) lie between these times
 LINE_VIEW_S = (1.9e-3, 4.5e-3)
 LINE_WINDOW_S = (2.0e-3, 4.5e-3)
 PSR_AT_HZ = 10.0
@@ -444,7 +444,7 @@ FIGURES = (
     ("Load step and release", "load_step.png", [("wake", "tt")], draw_wake,
      "The wake cycle of benches/wake.sp: 1 mA from 2.5 ms, 100 nA from 3.0 ms, 10 us edges."),
     ("Line step", "line_step.png", [("line_step", "tt")], draw_line,
-     "The supply steps of benches/line.sp: 100 nA, 1 mA from 2.8 ms, release at 4.1 ms."),
+     "The supply steps of benches/line.sp after a start-up from 0 V: 100 nA, 1 mA from 2.8 ms, release at 4.1 ms."),
     ("Start-up", "startup.png", [("wake", "tt")], draw_startup,
      "The start of the wake cycle: VIN ramps from 0 in 100 us, 100 nA load, 100 fF across the bias source."),
     ("Meter law", "meter_law.png", [("meter_law", corner) for corner in CORNERS], draw_meter,

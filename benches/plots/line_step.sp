@@ -1,5 +1,6 @@
-* Reveille-LDO supply steps of benches/line.sp, 1.5 to 2.0 V and back with 10 us edges, at 100 nA
-* and 1 mA, then a rising step at 1 mA with a release 100 us after it
+* Reveille-LDO supply steps of benches/line.sp, here after a start-up from 0 V (the sign-off bench
+* starts from its operating point): 1.5 to 2.0 V and back with 10 us edges, at 100 nA and 1 mA, then a
+* rising step at 1 mA with a release 100 us after it
 .include ../../cells/reveille_ldo.spice
 .include ../sources.inc
 
