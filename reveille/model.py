@@ -550,6 +550,192 @@ def amplifier_sigma(offsets, beta):
     return float(np.std(offsets, ddof=1)) / beta
 
 
+# DC error budget, device by device, from the kit's mismatch law and the netlist that is simulated.
+# The kit draws, for each instance, independently (sg13g2_mos*_mod_mismatch.lib):
+#   delvto ~ N(0, A_vt / sqrt(m w l)),  factuo ~ N(1, A_u / sqrt(m w l)),  w ~ N(w, dw),  l ~ N(l, dl)
+# (w l in um^2). A device that the extraction splits into fingers is drawn as that many instances,
+# each over its own share of the area, so its sigma is the same as the schematic's one instance.
+# The budget reads each instance of the netlist that the bench simulates (for a drawn block, its
+# extraction) and its sensitivity from the nominal operating point:
+#   sigma^2 = sum_i (S_vt,i sigma_vt,i)^2 + (S_w,i dw)^2 + (S_l,i dl)^2 + (S_w,i w_i sigma_u,i)^2
+# with S_vt the output's change per volt of gate shift (a shift of delvto), S_w and S_l per metre of
+# w and l, and factuo taken as a relative current factor, as a relative change of w.
+
+KIT_MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
+# elements the DC budget may pass over: the kit's MIM capacitor and the extraction's wiring capacitors
+NO_MISMATCH = ("cap_cmim",)
+VT_STEP = 2e-3
+SIZE_STEP = 0.02
+SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|[tgkmunpf])[a-z]*)?$",
+                          re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix: 2u, 0.119m, 3e-9, 1meg."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise ModelError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+@dataclass
+class MismatchLaw:
+    """The kit's one-sigma coefficients of one device model: A_vt in V um, A_u in um, dw and dl in m."""
+    a_vt: float
+    a_u: float
+    dw: float
+    dl: float
+
+
+def kit_mismatch_laws(models):
+    """The four coefficients of each kit MOS model, checked against the law the kit applies them by."""
+    models = Path(models)
+    laws = {}
+    for voltage in ("lv", "hv"):
+        try:
+            params = (models / f"sg13g2_mos{voltage}_mismatch.lib").read_text()
+            law = (models / f"sg13g2_mos{voltage}_mod_mismatch.lib").read_text()
+        except OSError as exc:
+            raise ModelError(f"the kit's mismatch library cannot be read: {exc}") from None
+        law = re.sub(r"\s+", "", law)
+        for kind in ("nmos", "pmos"):
+            prefix = f"sg13g2_{voltage}_{kind}"
+            values = {}
+            for name in ("delvto", "factuo", "dw", "dl"):
+                match = re.search(rf"^\.param\s+{prefix}_{name}_mm\s*=\s*(\S+)\s*$", params, re.MULTILINE)
+                if not match:
+                    raise ModelError(f"the kit gives no {prefix}_{name}_mm")
+                values[name] = spice_number(match.group(1))
+            for form in (f"delvto='agauss(0,{prefix}_delvto_mm/sqrt(m*l*w*1e12)",
+                         f"factuo='agauss(1,{prefix}_factuo_mm/sqrt(m*l*w*1e12)",
+                         f"w='agauss(w,{prefix}_dw_mm", f"l='agauss(l,{prefix}_dl_mm"):
+                if form not in law:
+                    raise ModelError(f"the kit's {voltage} mismatch law no longer reads {form}...")
+            laws[f"sg13_{voltage}_{kind}"] = MismatchLaw(values["delvto"], values["factuo"], values["dw"],
+                                                         values["dl"])
+    return laws
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: tuple
+    model: str
+    w: float
+    l: float
+    m: float
+    line: str
+
+
+def subckt_body(netlist, cell):
+    """The lines of `.subckt cell` in a netlist, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends\b", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ModelError(f"the netlist holds no .subckt {cell}")
+    return re.sub(r"\n\+", " ", match.group(1)).splitlines()
+
+
+def block_devices(netlist, cell, laws):
+    """Every MOS instance of a block as the netlist writes it; an element with no known law fails."""
+    devices = []
+    for line in subckt_body(netlist, cell):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0][0] in "Cc":
+            continue
+        if words[0][0] not in "Xx":
+            raise ModelError(f"{cell}: the DC budget knows no mismatch of {line.strip()!r}")
+        model = next((w for w in words[1:] if "=" not in w and (w in laws or w in NO_MISMATCH)), None)
+        if model in NO_MISMATCH:
+            continue
+        if model is None:
+            raise ModelError(f"{cell}: the DC budget knows no mismatch of {line.strip()!r}")
+        params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+        try:
+            w, l = spice_number(params["w"]), spice_number(params["l"])
+        except KeyError as exc:
+            raise ModelError(f"{cell}: {words[0]} gives no {exc.args[0]}") from None
+        m = spice_number(params.get("m", "1"))
+        if not (w > 0 and l > 0 and m > 0):
+            raise ModelError(f"{cell}: {words[0]} has w, l or m that is not positive")
+        devices.append(Device(words[0], tuple(words[1:5]), model, w, l, m, line))
+    if not devices:
+        raise ModelError(f"{cell}: no MOS instance")
+    return devices
+
+
+def device_sigmas(device, law):
+    """(sigma of delvto in V, sigma of factuo) for one instance, as the kit draws them."""
+    area = device.m * device.w * device.l * 1e12
+    return law.a_vt / math.sqrt(area), law.a_u / math.sqrt(area)
+
+
+def perturbed_cells(netlist, cell, devices):
+    """Copies of .subckt cell, each with one device perturbed: its gate raised by VT_STEP, or its w
+    or l made SIZE_STEP larger. Returns the copies' text and their names, the nominal one first."""
+    match = re.search(rf"^\.subckt\s+{cell}\b([^\n]*)\n", netlist, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ModelError(f"the netlist holds no .subckt {cell}")
+    ports = match.group(1)
+    body = subckt_body(netlist, cell)
+    names, texts = [], []
+    for k, (device, kind) in enumerate([(None, "nominal")] + [(d, kind) for d in devices
+                                                               for kind in ("vt", "w", "l")]):
+        lines = []
+        for line in body:
+            if device is not None and line == device.line:
+                words = line.split()
+                if kind == "vt":
+                    gate = words[2]
+                    words[2] = f"{gate}_shifted_{k}"
+                    lines.append(f"Vshift_{k} {words[2]} {gate} {VT_STEP}")
+                else:
+                    value = getattr(device, kind) * (1 + SIZE_STEP)
+                    words = [f"{kind}={value:.9g}" if re.match(rf"{kind}\s*=", w, re.IGNORECASE) else w
+                             for w in words]
+                line = " ".join(words)
+            lines.append(line)
+        name = f"{cell}_p{k}"
+        names.append((name, device, kind))
+        texts.append(f".subckt {name}{ports}\n" + "\n".join(lines) + f"\n.ends {name}\n")
+    return "".join(texts), names
+
+
+def sensitivities(values, names):
+    """(S_vt, S_w, S_l) of each device from the outputs of the copies named by perturbed_cells."""
+    values = np.asarray(values, float)
+    if values.size != len(names) or names[0][2] != "nominal":
+        raise ModelError(f"{values.size} outputs for {len(names)} copies")
+    nominal = values[0]
+    table = {}
+    for value, (_, device, kind) in zip(values[1:], names[1:]):
+        step = VT_STEP if kind == "vt" else getattr(device, kind) * SIZE_STEP
+        table.setdefault(device.name, {})[kind] = (value - nominal) / step
+    return [(table[device.name]["vt"], table[device.name]["w"], table[device.name]["l"])
+            for _, device, _ in names[1::3]]
+
+
+def working(devices):
+    """The devices that can move an output: a dummy, all four terminals on one net, carries no current."""
+    return [d for d in devices if len(set(n.lower() for n in d.nodes)) > 1]
+
+
+def device_budget(devices, laws, sens):
+    """sigma of an output from every instance's draws, and each instance's share of its variance."""
+    if len(devices) != len(sens):
+        raise ModelError(f"{len(sens)} sensitivities for {len(devices)} devices")
+    parts = []
+    for device, (s_vt, s_w, s_l) in zip(devices, sens):
+        law = laws[device.model]
+        sigma_vt, sigma_u = device_sigmas(device, law)
+        parts.append((s_vt * sigma_vt) ** 2 + (s_w * law.dw) ** 2 + (s_l * law.dl) ** 2
+                     + (s_w * device.w * sigma_u) ** 2)
+    total = math.sqrt(sum(parts))
+    return total, [p / total ** 2 if total > 0 else 0.0 for p in parts]
+
+
 def boost_offset(meter, amplifier, idle, beta):
     """VOUT shift at which the boosted amplifier cancels the booster's idle current into PG."""
     def balance(dv):
@@ -559,6 +745,73 @@ def boost_offset(meter, amplifier, idle, beta):
         raise ModelError(f"no input difference within 0.3 V cancels {idle:g} A into PG")
     dv = brentq(balance, low, high, xtol=1e-7)
     return (dv - amplifier.offset) / beta
+
+
+COPIES_A_RUN = 8
+# the nominal copy, run in every run, must give the same output within this
+NOMINAL_AGREEMENT = 1e-6
+
+
+def copy_outputs(b, deck, cells, names, probe, columns=()):
+    """The output of every copy: the nominal copy and up to COPIES_A_RUN - 1 perturbed ones an ngspice
+    run (37 amplifiers in one netlist found no operating point at tt, 8 did); columns are subtracted
+    from each copy's output. A run that needed the transient fallback for its operating point, or
+    whose nominal copy disagrees with the first run's, fails."""
+    if len(names) < 2 or names[0][2] != "nominal":
+        raise ModelError(f"{deck}: no nominal and perturbed copies")
+    nominal, perturbed = names[0][0], [name for name, _, _ in names[1:]]
+    first, outputs = None, []
+    for start in range(0, len(perturbed), COPIES_A_RUN - 1):
+        chunk = [nominal] + perturbed[start:start + COPIES_A_RUN - 1]
+        log = b.run(deck, name=f"{deck}_{start}", cells=cells,
+                    expand=lambda body: expand_copies(body, chunk, probe))
+        if re.search(r"transient op|source stepping failed", log, re.IGNORECASE):
+            raise ModelError(f"{deck}_{start}.sp found no operating point without the transient fallback")
+        probes = tuple(probe.format(k=k) for k in range(len(chunk)))
+        table = measure.read_table(b.folder / f"model_{deck}.txt", columns + probes)
+        (b.folder / f"model_{deck}.txt").rename(b.folder / f"model_{deck}_{start}.txt")
+        values = [float(table[p][0]) - sum(float(table[c][0]) for c in columns) for p in probes]
+        if first is None:
+            first = values[0]
+        elif abs(values[0] - first) > NOMINAL_AGREEMENT:
+            raise ModelError(f"{deck}_{start}.sp: the nominal copy gives {values[0]:.9g}, "
+                             f"the first run {first:.9g}")
+        outputs += values[1:]
+    return [first] + outputs
+
+
+def device_dc_budget(b, vout):
+    """sigma of VOUT from the amplifier's and the divider's instances, each drawn as the kit draws it,
+    with sensitivities from nominal runs of perturbed copies (benches/model/offsets.sp, taps.sp)."""
+    laws = kit_mismatch_laws(b.pdk / KIT_MODELS)
+    netlist = b.netlist.read_text()
+    result = {}
+
+    every = block_devices(netlist, "error_amp", laws)
+    devices = working(every)
+    result["amplifier_instances"] = (len(every), len(devices))
+    cells, names = perturbed_cells(netlist, "error_amp", devices)
+    offsets = copy_outputs(b, "offsets", cells, names, "v(inp_{k})", columns=("v(inn)",))
+    if not abs(offsets[0]) < 0.05:
+        raise ModelError(f"the amplifier's nominal offset {offsets[0]:g} V: it does not null its output")
+    sigma_offset, shares = device_budget(devices, laws, sensitivities(offsets, names))
+    result["amplifier"] = [(d.name, s) for d, s in zip(devices, shares)]
+
+    every = block_devices(netlist, "fb_divider", laws)
+    devices = working(every)
+    result["divider_instances"] = (len(every), len(devices))
+    cells, names = perturbed_cells(netlist, "fb_divider", devices)
+    taps = copy_outputs(b, "taps", cells, names, "v(fb_{k})")
+    tap = taps[0]
+    if not 0 < tap < 1.2:
+        raise ModelError(f"the divider's tap {tap:g} V is not between 0 and its 1.2 V top")
+    sigma_tap, shares = device_budget(devices, laws, sensitivities(taps, names))
+    result["divider"] = [(d.name, s) for d, s in zip(devices, shares)]
+
+    # VOUT = VREF / beta: the amplifier's offset through beta, the tap's error relative to the tap
+    result["sigma_amplifier"] = sigma_offset * 1.2 / tap
+    result["sigma_divider"] = vout * sigma_tap / tap
+    return result
 
 
 # Noise
@@ -634,6 +887,20 @@ def expand_samples(body, count):
     return body.replace("SAVE_DIVIDER", dividers).replace("SAVE_AMPLIFIER", amplifiers)
 
 
+def expand_copies(body, names, probe):
+    """The lines between '* copy' and '* end copy' once for each cell in names, _K numbered, CELL
+    named; SAVE_OUTPUT lists probe ('v(fb_{k})') of every copy."""
+    match = re.search(r"^\* copy\n(.*?)^\* end copy\n", body, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ModelError("the deck has no '* copy' section")
+    if not names:
+        raise ModelError("no copies to run")
+    lines = "".join(match.group(1).replace("_K", f"_{k}").replace("CELL", name)
+                    for k, name in enumerate(names))
+    body = body[:match.start()] + lines + body[match.end():]
+    return body.replace("SAVE_OUTPUT", " ".join(probe.format(k=k) for k in range(len(names))))
+
+
 SPICE_FAILURE = re.compile(r"^\s*error\b|\berror:|not converge|timestep too small|aborted|singular matrix",
                            re.IGNORECASE)
 
@@ -662,13 +929,16 @@ class Bench:
             lines.append(f"osdi {osdi / name}")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, deck, name=None, mismatch=False, top=False, replace=None):
-        """Compose a block deck with the corner's header and netlist and run it in the bench folder."""
+    def run(self, deck, name=None, mismatch=False, top=False, replace=None, expand=None, cells=""):
+        """Compose a block deck with the corner's header and netlist and run it in the bench folder;
+        expand rewrites the deck's body, cells is SPICE text placed after the netlist."""
         name = name or deck
         template = (DECKS / f"{deck}.sp").read_text()
         title, _, body = template.partition("\n")
         if deck == "mismatch":
             body = expand_samples(body, MISMATCH_SAMPLES)
+        if expand is not None:
+            body = expand(body)
         for old, new in (replace or {}).items():
             if old not in body:
                 raise ModelError(f"{deck}.sp: no {old!r} to set")
@@ -678,6 +948,8 @@ class Bench:
         parts = [title, f".include {name}.header.spice", f".include {self.netlist}"]
         if top:
             parts.append(top_wiring())
+        if cells:
+            parts.append(cells)
         (self.folder / f"{name}.sp").write_text("\n".join(parts) + "\n" + body)
 
         with open(self.folder / f"{name}.log", "w") as log:
@@ -776,6 +1048,21 @@ def bench(env):
     _print("load_regulation_mv", budget.load * 1e3)
     _print("line_regulation_mv", budget.line * 1e3)
     _print("boost_offset_mv", budget.boost_idle * 1e3)
+
+    # DC error budget, device by device, on the very netlist simulated here (the drawn blocks'
+    # extraction where the configuration has their layout)
+    device = device_dc_budget(b, vout_nominal)
+    for block in ("amplifier", "divider"):
+        every, working_ones = device[f"{block}_instances"]
+        _print(f"{block}_instances", every, digits=3)
+        _print(f"{block}_dummies", every - working_ones, digits=3)
+    _print("device_sigma_divider_mv", device["sigma_divider"] * 1e3)
+    _print("device_sigma_amplifier_mv", device["sigma_amplifier"] * 1e3)
+    _print("device_sigma_vout_mv", math.hypot(device["sigma_divider"], device["sigma_amplifier"]) * 1e3)
+    for block in ("amplifier", "divider"):
+        shares = sorted(device[block], key=lambda item: -item[1])[:4]
+        print(f"note: largest shares of the {block}'s variance: "
+              + ", ".join(f"{name} {100 * share:.0f} %" for name, share in shares))
 
     # output noise; ngspice's devices are silent in transient, so .noise is the only noise record
     b.run("noise", replace={".param offset = 0": f".param offset = {light:.6g}"})
