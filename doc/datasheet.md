@@ -117,6 +117,7 @@ other cells' schematics.
 | Sigma of VOUT | 30 mismatch samples, dc bench | 4.12 | 4.15 | 4.16 | mV | extracted core |
 | Model: 2 % settling, wake step | model against the transistors' run in the same command | 10.7 | 10.7 | 24.4 | % | model |
 | Model: sigma of VOUT | DC error budget from 30 block samples of divider and amplifier | 5.79 | 5.80 | 5.81 | mV | model |
+| Model: sigma of VOUT, device by device | each instance's draw by the kit's law, sensitivities from nominal runs; model bench at 7f12494 | 5.431 | 5.433 | 5.433 | mV | model, extracted core |
 | Model: output noise | 1 Hz to 100 kHz | 116.7 | 118.9 | 142.9 | uV rms | model |
 | Output noise | `.noise` of the whole regulator, 1 Hz to 100 kHz | 122.9 | 126.3 | 142.0 | uV rms | extracted core |
 
@@ -130,10 +131,55 @@ meter's law and its lag, the amplifier's output current against its input and ta
 device's I(VSG, VSD) and capacitances, and pg_boost's pull-down and pull-up from ramps of VSENSE.
 Its step lands within 11 % of the transistors' settling time at tt (105 against 95 us) and within
 25 % at the other corners; it recovers 7 to 11 mV slower than the transistors between 20 and 80 us
-after the step. Its DC budget predicts a sigma of 5.8 mV at VOUT, 1.28 mV from the divider and
-5.66 mV from the amplifier, against 4.15 mV in the dc bench's 30 samples of the whole regulator.
-The model overestimates it by about 40 %, more than the roughly 13 % spread of a 30-sample sigma;
-the cause was not traced.
+after the step.
+
+Its DC budget gives the sigma of VOUT two ways, both on the netlist that the bench simulates (the
+drawn core's extraction). From 30 block samples of the divider and the amplifier in one mismatch
+run, the figures the model_* rows judge, it is 5.8 mV (1.28 mV from the divider, 5.66 mV from the
+amplifier). Device by device it is 5.43 mV (1.09 and 5.32 mV): each MOS instance of error_amp and
+fb_divider, as the netlist writes it, is given the sigma that the kit draws it with (delvto and
+factuo over the square root of m w l, and dw and dl, read from the kit's mismatch libraries), times
+the offset's or the tap's change when that instance's gate is raised 2 mV or its w or l made 2 %
+larger in a nominal run. This figure has no sampling spread; the 30-sample ones spread about 13 %.
+
+The dc bench's 4.15 mV (30 samples, CI run) and 4.63 mV (100 samples) are low draws, not a
+property of the extraction. The dc bench at tt, 100 samples a run, on the schematic
+(`signoff sim signoff/reveille_ldo.toml dc --samples 100 --corner tt --schematic`) and on the
+extracted core (the same without `--schematic`), with signoff's default draw and with
+`--seed 2` to `--seed 7`, run at 45df9cf, whose cells, dc bench and layout scripts this branch
+does not change; the model bench (`signoff sim signoff/reveille_ldo.toml model --corner tt`, with
+and without `--schematic`) at 7f12494:
+
+| sigma of VOUT at tt, mV | schematic | extracted core |
+|---|---|---|
+| dc bench, default draw | 5.43 | 4.63 |
+| dc bench, seeds 2 to 7 | 5.03, 5.68, 5.15, 5.84, 5.56, 5.21 | 4.70, 5.51, 4.91, 5.74, 5.26, 5.11 |
+| dc bench, the seven runs pooled (700 samples) | 5.42 | 5.14 |
+| model, device by device | 5.39 | 5.43 |
+| model, 30 block samples | 5.24 | 5.80 |
+
+- The extraction splits each device of error_amp into two fingers and adds four dummies: 16
+  instances against the schematic's 6, each drawn apart. The kit scales each instance's delvto by
+  one over the square root of m w l, so two halves of w = 2 um give the sigma of one device of
+  4 um; the device budget above is 0.8 % higher on the extraction than on the schematic. In a
+  diagnostic run of this review, not kept in the repository (400 diode-connected sg13_hv_nmos in
+  one netlist, VGS at 1 nA, tt), one w = 4u l = 2u, two w = 2u l = 2u halves and one w = 2u
+  l = 2u with m = 2 gave a sigma of 2.50, 2.50 and 2.50 mV (the kit's law: 2.47 mV), and the
+  amplifier's offset alone, one sample a run with seeds 1 to 500 as signoff draws them, 4.08 mV
+  on the schematic and 4.12 mV on the extraction.
+- Any change of the netlist reorders ngspice's draws: with the same seed, the schematic's and
+  the extraction's samples are unrelated (correlation -0.18 to 0.05 in the seven pairs above, where
+  unrelated sets of 100 spread by about 0.1), so each 100-sample figure is an independent estimate
+  with a spread of about 7 %.
+- In a second diagnostic run of this review, not kept either, the parameters that ngspice drew in each of those
+  1,400 samples (delvto, factuo, w and l of every instance of error_amp and fb_divider, read back
+  from the same decks) times the model's sensitivities give each sample's VOUT within 0.05 mV rms
+  on the schematic and 0.25 mV rms on the extraction. In seeds 1 to 30 on the extraction (whose
+  dc sigma, 4.15 mV, is the CI run's figure at tt), the input pair's part of VOUT has a sigma of
+  3.67 mV, 0.78 of the 4.74 mV that the kit's law gives;
+  over all 700 extracted samples the drawn spread is 5.13 mV, against 5.43 mV expected. Sample k
+  runs with seed k at every corner (seen in the decks at tt and slow_cold), so a low draw is low at
+  every corner, as 4.12, 4.15 and 4.16 mV in the CI run are.
 
 ## Typical curves
 
