@@ -123,12 +123,9 @@ way are in doc/failures.md.
        own, each from about 33 fF into mirrors onto PG; PB in the meter and in pg_boost referenced
        to VIN; PG's added capacitance to ground about 20 fF.
      - benches/line.sp: line_low, line_high, line_stretch and the _mc rows; pm at fast_hot
-     - line_high met (1.454 V at most); line_low missed at fast_hot (0.8989 V: the load step
-       400 us after a falling edge, with NB low from the charge drawn from the bias pin,
-       doc/failures.md), met at tt and slow_cold; line_high_mc met (1.491 V); line_low_mc open
-       (39 of 90 samples below 0.9 V); stretch missed (223 to 253 mV). A pump that gives the
-       bias pin its charge back met line_low at every corner and left 2 to 13 of 90 samples
-       below, but made dip_recovery or dip_low_mc miss; not kept (doc/failures.md)
+     - line_low met (0.942 V at fast_hot, 0.921 V at worst in 90 mismatch samples) since the bias
+       pin follows VIN (W4); line_high met (1.422 V; 1.452 V in 90 samples); stretch missed (165
+       to 175 mV)
    * - V3
      - The amplifier's tail device and its ratioed diode sit in two cells; a transistor joins two
        ports as a wire.
@@ -174,11 +171,11 @@ way are in doc/failures.md.
      - NBB pulled down by a wide NB device once NB is up, so only a power-up holds PG; PB pulled
        down while the hold is on, so the hold ends as soon as the bias is up.
      - benches/dip.sp: dip_low, dip_recovery and the _mc rows
-     - dip_low met (0.996 V at least, 0.963 V in 90 mismatch samples); dip_recovery met
-       nominally (1.49 % at most); dip_recovery_mc open (5 of 90 samples, the worst 3.73 %,
-       where VOUT still bounces from the power-up with pg_boost's discharge and pull-down firing
-       in turn: doc/failures.md, four attempts). A collapse below the input range was not
-       simulated.
+     - dip_low met (0.996 V at least, 0.969 V in 90 mismatch samples); dip_recovery met
+       nominally (1.43 % at most); dip_recovery_mc open: 2 of 90 samples, 3.24 % at worst (5 of
+       90 before W4), from pg_boost's discharge and pull-down firing in turn after the first dip
+       (doc/failures.md, three attempts on the new input). A collapse below the input range was
+       not simulated.
    * - V8
      - Operating points fell back to a transient from VIN = 0 (VOUT = -0.106 V in three slow_cold
        samples); runs stopped with "timestep too small" at vref.
@@ -246,6 +243,45 @@ way are in doc/failures.md.
      - The pull-up senses a rise of VSENSE through an NMOS diode at VSS.
      - line rows
      - see V2
+   * - W4
+     - A falling 0.5 V supply edge draws 50 fC from the IBIAS pin through the bias source's
+       100 fF; only 100 pA restores it, and NB stays about 70 mV low for hundreds of us (line_low
+       0.899 V at fast_hot, line_low_mc 39 of 90).
+     - high
+     - ssf_meter: the pin is the source of a common gate XMcg whose gate is the PB branch's
+       current one replica diode below PB, so the pin sits 0.27 to 0.51 V below VIN and follows
+       it; 0.2 pF from that gate to VIN; a bias-ready detector starts the input at power-up; the
+       beta helper 4u/4u. No added idle current (iq 6.08 nA at tt, 6.11 before). Redrawn, and
+       signoff/ssf_meter.toml passes.
+     - line bench: nb_line (NB 20 us after each edge), line_low, line_low_mc, dip_recovery_mc;
+       ssf_meter.toml; the pa_* rows
+     - line_low and line_low_mc met; nb_line open: 18.1 / 31.1 / 15.8 mV against 5 mV (124 to
+       154 mV before), four attempts in doc/failures.md; dip_recovery_mc open (see V7); the pa_*
+       rows met
+   * - W6
+     - CI took 35 to 44 minutes on 8 cores, about 123 on 2; dip, burst, rewake and line each
+       repeated a 2.5 ms start-up, which at slow_cold fell back to a 20 ms transient in every run.
+     - medium
+     - The four event benches start from their operating point, hold it 100 us and fail the run
+       if VOUT or NB moves from it by more than 2 mV or VOUT is outside 1.14 to 1.26 V; they save
+       only VOUT, NB and the lv nodes. Samples, corners and rows unchanged; the bounce left from a
+       power-up is judged by the startup and wake benches in every sample.
+     - tests/test_post.py (the operating-point checks); the CI run below
+     - event benches' simulation from 8103 to 3369 s (runs in a copy of the checkout at -j 4);
+       CI time in the run below. Not reached by that alone: startup and wake at slow_cold still
+       fall back to the 20 ms transient at VIN = 0 (about 2300 s), and a 10 us fallback moved the
+       start-up figures by up to 650 us, so it was not kept
+   * - DC sigma
+     - The model's DC budget gave 5.8 mV for the sigma of VOUT against 4.15 mV from 30 extracted
+       samples (4.63 mV from 100), the cause not traced.
+     - low
+     - None in the circuit: the extraction splits error_amp's devices into fingers drawn apart,
+       with the kit's per-area sigma, which gives the same spread; seven 100-sample draws a side
+       pool to 5.42 mV (schematic) and 5.14 mV (extraction), and seeds 1 to 30 drew the extracted
+       input pair at 0.78 of the kit's sigma. reveille/model.py also gives the budget device by
+       device on the simulated netlist.
+     - model bench (device_sigma_vout_mv); tests/test_model.py; doc/datasheet.md (the runs)
+     - traced: 5.43 mV device by device on the extraction, 5.39 mV on the schematic
 
 The run
 -------

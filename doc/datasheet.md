@@ -85,36 +85,38 @@ VIN = 1.5 to 2.0 V, 100 pF on VOUT, VREF = 0.9 V behind 10 MOhm and 10 pF, IBIAS
 1 TOhm and 100 fF across its source, corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, passives
 wcs) and fast_hot (ff, 2.0 V, 70 C, passives bcs). "Min" and "max" are over the three corners;
 "mc" figures are over 30 mismatch samples at each corner (90 in all). Unless a line says
-otherwise, every figure is from the CI run at commit f755d26 (`.ci/run` on a clean clone,
+otherwise, every figure is from the CI run at commit 299c6a2 (`.ci/run` on a clean clone,
 signoff's values table build/signoff/reveille_ldo/spec/values.csv), on the extracted core with the
 other cells' schematics.
 
 | parameter | conditions | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|---|
-| Quiescent current | 100 nA load, incl. divider and bias | 5.44 | 6.11 | 10.5 | nA | extracted core |
-| Quiescent current, on-chip bias | reveille_ldo_pa, incl. IREF | | 7.61 | | nA | extracted core |
-| Output voltage | 100 nA to 1 mA, VIN 1.5 and 2.0 V, mean ± 3 sigma of 30 samples | 1.186 | 1.200 | 1.214 | V | extracted core |
+| Quiescent current | 100 nA load, incl. divider and bias | 5.45 | 6.08 | 10.4 | nA | extracted core |
+| Quiescent current, on-chip bias | reveille_ldo_pa, incl. IREF | | 7.60 | | nA | extracted core |
+| Output voltage | 100 nA to 1 mA, VIN 1.5 and 2.0 V, mean ± 3 sigma of 30 samples | 1.181 | 1.200 | 1.217 | V | extracted core |
 | Load regulation | 100 nA to 1 mA | -2.13 | -1.65 | -1.58 | mV | extracted core, plots run |
 | Dropout | 1 mA, VOUT down 2 % | 137 | 137 | 142 | mV | extracted core |
-| Phase margin | 100 nA | 55.9 | 61.7 | 64.9 | deg | extracted core |
+| Phase margin | 100 nA | 56.1 | 61.8 | 64.9 | deg | extracted core |
 | Phase margin | 1 mA | | 88.2 | | deg | extracted core, plots run |
-| Unity-gain frequency | 100 nA | 1.48 | 1.51 | 1.72 | kHz | extracted core |
+| Unity-gain frequency | 100 nA | 1.48 | 1.50 | 1.71 | kHz | extracted core |
 | Supply rejection | 10 Hz, 100 nA | 44.5 | 44.5 | 46.2 | dB | extracted core |
 | Lowest VOUT, wake step | 100 nA to 1 mA, 10 us edges | 0.942 | 0.969 | 0.985 | V | extracted core |
-| Lowest VOUT, wake step, mc | | 0.934 | | | V | extracted core |
-| Settling to 2 %, wake step | | 87 | 96 | 98 | us | extracted core |
-| Settling to 2 %, wake step, mc | | | | 141 | us | extracted core |
-| Highest VOUT, release | 1 mA to 100 nA | | 1.42 | 1.44 | V | extracted core |
-| VOUT 50 us after a release | from the operating point | 3.2 | 4.3 | 6.6 | % | extracted core (unmet, see limits) |
-| Start-up | VIN ramp 0 to VIN in 100 us, to 2 % | 167 | 177 | 478 | us | extracted core |
-| Start-up, bare bias source | no capacitance across IBIAS | 128 | 559 | 761 | us | extracted core |
-| Supply step | 1.5 to 2.0 V and back, 10 us edges, 100 nA and 1 mA: VOUT range | 0.899 | | 1.454 | V | extracted core (low side unmet at fast_hot) |
-| Meter minimum offset | meter bench, tt | | 0.024 | | mV | extracted core |
+| Lowest VOUT, wake step, mc | | 0.927 | | | V | extracted core |
+| Settling to 2 %, wake step | | 88 | 98 | 98 | us | extracted core |
+| Settling to 2 %, wake step, mc | | | | 166 | us | extracted core |
+| Highest VOUT, release | 1 mA to 100 nA | | 1.42 | 1.45 | V | extracted core |
+| VOUT 50 us after a release | from the operating point | 3.1 | 4.3 | 6.6 | % | extracted core (unmet, see limits) |
+| Start-up | VIN ramp 0 to VIN in 100 us, to 2 % | 473 | 569 | 740 | us | extracted core |
+| Start-up, bare bias source | no capacitance across IBIAS | 615 | 970 | 1106 | us | extracted core |
+| Supply step | 1.5 to 2.0 V and back, 10 us edges, 100 nA and 1 mA: VOUT range | 0.942 | | 1.422 | V | extracted core |
+| Supply step, mc | as above, 30 samples a corner | 0.921 | | 1.452 | V | extracted core |
+| NB 20 us after a supply step | the bias bus's change, line bench | | 18.1 | 31.1 | mV | extracted core (unmet, see limits) |
+| Meter minimum offset | meter bench, tt | | 0.031 | | mV | extracted core |
 | Meter rise ratio | I(±100 mV) / I(min), tt | | 5.77 | | | extracted core |
-| Voltage on lv devices | any terminal pair, every transient | | | 1.26 | V | extracted core |
+| Voltage on lv devices | any terminal pair, every transient | | | 0.79 | V | extracted core |
 | pa_divider: IOUT / (IREF/8) | mean ± 3 sigma of 30 samples | -5.8 | +0.7 | +7.2 | % | schematic |
 | pa_divider: IOUT settled to 10 % | after VIN reaches 1.5 V, slow_cold | | | 60 | us | schematic |
-| Sigma of VOUT | 30 mismatch samples, dc bench | 4.12 | 4.15 | 4.16 | mV | extracted core |
+| Sigma of VOUT | 30 mismatch samples, dc bench | 5.45 | 5.48 | 5.50 | mV | extracted core |
 | Model: 2 % settling, wake step | model against the transistors' run in the same command | 10.7 | 10.7 | 24.4 | % | model |
 | Model: sigma of VOUT | DC error budget from 30 block samples of divider and amplifier | 5.79 | 5.80 | 5.81 | mV | model |
 | Model: sigma of VOUT, device by device | each instance's draw by the kit's law, sensitivities from nominal runs; model bench at 7f12494 | 5.431 | 5.433 | 5.433 | mV | model, extracted core |
@@ -142,8 +144,10 @@ factuo over the square root of m w l, and dw and dl, read from the kit's mismatc
 the offset's or the tap's change when that instance's gate is raised 2 mV or its w or l made 2 %
 larger in a nominal run. This figure has no sampling spread; the 30-sample ones spread about 13 %.
 
-The dc bench's 4.15 mV (30 samples, CI run) and 4.63 mV (100 samples) are low draws, not a
-property of the extraction. The dc bench at tt, 100 samples a run, on the schematic
+The dc bench's 4.15 mV (30 samples, the CI run at f755d26) and 4.63 mV (100 samples) were low draws,
+not a property of the extraction. With the meter redrawn for its new bias input, its netlist and so
+the draws changed, and the same 30 samples give 5.48 mV at tt (5.45 and 5.50 mV at slow_cold and
+fast_hot) in the CI run at 299c6a2. The dc bench at tt, 100 samples a run, on the schematic
 (`signoff sim signoff/reveille_ldo.toml dc --samples 100 --corner tt --schematic`) and on the
 extracted core (the same without `--schematic`), with signoff's default draw and with
 `--seed 2` to `--seed 7`, run at 45df9cf, whose cells, dc bench and layout scripts this branch
@@ -175,17 +179,19 @@ and without `--schematic`) at 7f12494:
   1,400 samples (delvto, factuo, w and l of every instance of error_amp and fb_divider, read back
   from the same decks) times the model's sensitivities give each sample's VOUT within 0.05 mV rms
   on the schematic and 0.25 mV rms on the extraction. In seeds 1 to 30 on the extraction (whose
-  dc sigma, 4.15 mV, is the CI run's figure at tt), the input pair's part of VOUT has a sigma of
+  dc sigma, 4.15 mV, was the figure at tt of the CI run at f755d26), the input pair's part of VOUT has a sigma of
   3.67 mV, 0.78 of the 4.74 mV that the kit's law gives;
   over all 700 extracted samples the drawn spread is 5.13 mV, against 5.43 mV expected. Sample k
   runs with seed k at every corner (seen in the decks at tt and slow_cold), so a low draw is low at
-  every corner, as 4.12, 4.15 and 4.16 mV in the CI run are.
+  every corner, as 4.12, 4.15 and 4.16 mV in the CI run at f755d26 were.
 
 ## Typical curves
 
 All at tt unless the caption names the corners, from `make plots` (reveille/plots.py);
 doc/plots/figures.md names the command, commit and date of each run and lists the figures read
-off each curve.
+off each curve. The curves were drawn at 1a321cb, before the meter's bias input
+changed (the IBIAS pin now follows VIN); `make plots` was not rerun since, so the line-step curve
+still shows the old input's 0.914 V, where the sign-off run now gives 0.973 V at tt.
 
 ![Load regulation](plots/load_regulation.png)
 
@@ -288,26 +294,29 @@ signoff/pending with its reason, and doc/failures.md records the attempts.
 
 | row | limit | best figure (slow_cold / tt / fast_hot) | attempts recorded |
 |---|---|---|---|
-| release_recovery: VOUT 50 us after a 1 mA to 100 nA release | within 2 % | 3.2 / 4.3 / 6.6 % | three |
-| line_low: lowest VOUT through supply steps | 0.9 V | 0.926 / 0.914 / 0.899 V | five; 0.941 V at fast_hot with the on-chip bias (pa_line_low) |
-| line_low_mc: as line_low, 30 samples a corner | 0.9 V | 39 of 90 samples below, lowest 0.864 V | three |
-| burst_low_mc: lowest VOUT through eight 1 mA wakes, 30 samples a corner | 0.9 V | 23 of 90 below, lowest 0.818 V | three |
-| burst_high_mc: highest VOUT through that burst | 1.5 V | 5 of 90 above, highest 1.547 V | three |
-| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 5 of 90 outside, at most 3.73 % | four |
+| release_recovery: VOUT 50 us after a 1 mA to 100 nA release | within 2 % | 3.1 / 4.3 / 6.6 % | three |
+| burst_low_mc: lowest VOUT through eight 1 mA wakes, 30 samples a corner | 0.9 V | 25 of 90 below, lowest 0.793 V | three |
+| burst_high_mc: highest VOUT through that burst | 1.5 V | 3 of 90 above, highest 1.518 V | three |
+| dip_recovery_mc: VOUT 300 us after a supply dip, 30 samples a corner | within 2 % | 2 of 90 outside, at most 3.24 % | three on the new bias input, four before |
+| nb_line: NB 20 us after a 0.5 V supply step | 5 mV | 31.1 / 18.1 / 15.8 mV | four |
+| window_mc: VOUT from the first wake to the end of the wake cycle, 30 samples a corner | 0.9 to 1.5 V | 1 of 180 windows out, 1.510 V after the release in fast_hot sample 13 | none yet |
+| model_settle_corners: the model's 2 % settling against the transistors' | within 25 % | 25.7 % at slow_cold (24.4 % at fast_hot) | none yet |
 
-Stretch rows, which gate nothing, also miss: quiescent current 6.11 nA against 5 nA; supply-step
-deviation 223 to 253 mV against 60 mV; pa_divider's spread 7.2 % at 3 sigma against 3 % (a
-larger unit fails the 300 us start-up of its output); the model's agreement 10.7 to 24.4 %
-against 10 %.
+The supply-step rows line_low and line_low_mc are met since the IBIAS pin follows VIN (0.942 V
+nominal and 0.921 V in 90 samples at worst, against 0.899 V and 39 of 90 samples below before).
+
+Stretch rows, which gate nothing, also miss: quiescent current 6.08 nA against 5 nA; supply-step
+deviation 165 to 175 mV against 60 mV; pa_divider's spread 7.2 % at 3 sigma against 3 % (a
+larger unit fails the 300 us start-up of its output); the model's agreement at slow_cold and
+fast_hot, 25.7 and 24.4 % against 10 % (9.9 % at tt meets it).
 
 The low side of the supply-step and burst rows and the release recovery come from one trade in
 pg_boost: a pull-up strong enough to catch the overshoot after a release keeps pushing PG against
 its clamp after VOUT is back, and the clamp's current then discharges VOUT below regulation.
 A weaker pull-up fixes the burst and the line bench's low side but lifts the overshoot above
-1.5 V (doc/failures.md, burst of short wakes). With the bench's bias source, a falling supply edge
-also draws about 50 fC from the IBIAS pin through the 100 fF across the source, which holds NB
-low for hundreds of microseconds. With the on-chip bias NB is back within about 200 us of the
-edge, before the bench's 1 mA step, and the same supply steps hold 0.941 V at fast_hot.
+1.5 V (doc/failures.md, burst of short wakes). Before the IBIAS pin followed VIN, a falling
+supply edge also drew about 50 fC from it through the 100 fF across the source, which held NB low
+for hundreds of microseconds; NB now moves 16 to 31 mV and is back within about 3 mV 300 us after the edge.
 
 Two mends were built and simulated but are not in the design (doc/failures.md). A pump that
 gives the IBIAS pin back the charge a falling supply edge draws met line_low at every corner and
