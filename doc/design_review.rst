@@ -25,14 +25,15 @@ way are in doc/failures.md.
      - high
      - pg_boost, a coupled push-pull booster on PG; bootstrap caps in the meter.
      - step_min, step_min_mc; meter.react_us
-     - met: 0.969 / 0.985 / 0.942 V (tt / slow_cold / fast_hot); at least 0.934 V in 90
+     - met: 0.969 / 0.985 / 0.942 V (tt / slow_cold / fast_hot); at least 0.927 V in 90
        mismatch samples
    * - DR2
      - A fixed cascode bias caps the PG pull-up, so VOUT overshoots at a release and at start-up.
      - high
      - VCP from a copy of the adaptive tail; the booster's pull-up half.
      - func_window, window_mc
-     - met: highest VOUT 1.440 V (fast_hot); 1.473 V at most in 90 mismatch samples
+     - func_window met: highest VOUT 1.446 V (fast_hot); window_mc open: 1.510 V in fast_hot
+       sample 13 (1 of 180 windows), the peak after the wake cycle's release (see V1)
    * - DR3
      - The pass device has no on/off window at the real PG swing (1 mA at slow_cold, 100 nA at
        fast_hot).
@@ -45,13 +46,13 @@ way are in doc/failures.md.
      - medium
      - cap_cmim from VSENSE to FB of three times FB's capacitance to VSS.
      - pm
-     - met: 61.7 / 64.9 / 55.9 deg at 100 nA, 88 to 89 deg at 1 mA
+     - met: 61.8 / 64.9 / 56.1 deg at 100 nA, 88 to 89 deg at 1 mA
    * - DR5
      - No Cc fits the UGF window with a tail set by leakage.
      - medium
      - Balance tail set from IBIAS (offset meter), Cc 1.9 pF.
      - stb.ugf_hz
-     - met: 1.51 / 1.48 / 1.72 kHz at 100 nA
+     - met: 1.50 / 1.48 / 1.71 kHz at 100 nA
    * - DR6
      - A boosted loop at 100 nA rings after start-up and release.
      - medium
@@ -77,7 +78,7 @@ way are in doc/failures.md.
      - The rewake bench; PG stops at the clamp after a release (V1), and the fast pull-down is
        never gated.
      - rewake, rewake_mc
-     - met: at least 0.940 V nominal and 0.928 V in 90 mismatch samples
+     - met: at least 0.940 V nominal and 0.923 V in 90 mismatch samples
    * - R2
      - The start-up bench drives the bias pin at VIN = 0, which hides an output overvoltage while
        the bias is not up.
@@ -85,7 +86,7 @@ way are in doc/failures.md.
      - Bias source with compliance in every bench; a start-up with no capacitance across it; PG
        held at VIN until NB is up.
      - startup_bare, startup_bare_window, startup_bare_mc, startup_window_mc
-     - met: 559 / 761 / 128 us, at most 1.274 V; at most 1224 us and 1.295 V in 90 mismatch
+     - met: 970 / 1106 / 615 us, at most 1.294 V; at most 1314 us and 1.310 V in 90 mismatch
        samples
    * - R3
      - A common-gate booster idling at 0.1 nA turns on only after the whole allowed droop.
@@ -98,7 +99,7 @@ way are in doc/failures.md.
      - medium
      - The 2 % band is centred on the DC operating point at 1 mA of the same corner.
      - step_settle; tests/test_post.py
-     - met: 96 / 98 / 87 us; at most 141 us in 90 mismatch samples
+     - met: 98 / 98 / 88 us; at most 166 us in 90 mismatch samples
    * - V1
      - After 1 mA to 100 nA, PG winds up to VIN and VOUT decays at 1 mV/us; the booster's slow
        catch fights the boosted amplifier (40.4 mV of ripple in tt sample 8); a burst of short
@@ -110,9 +111,9 @@ way are in doc/failures.md.
        the pull-up's, mirrored 40 times, discharge VOUT; restore followers keep the pull-up awake
        through a burst.
      - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
-     - ripple met nominally, ripple_mc met in all 90 mismatch samples (8.77 mV at most);
-       release_recovery open (3.2 to 6.6 %); burst nominal met, burst_low_mc and burst_high_mc
-       open (23 and 5 of 90 samples outside). The high side is the discharge firing the
+     - ripple met nominally, ripple_mc met in all 90 mismatch samples (2.74 mV at most);
+       release_recovery open (3.1 to 6.6 %); burst nominal met, burst_low_mc and burst_high_mc
+       open (25 and 3 of 90 samples outside); window_mc open (1 of 180 windows, 1.510 V). The high side is the discharge firing the
        pull-down; holding the pull-down off during the discharge (three attempts,
        doc/failures.md) left 1 of 90 above but 34 of 90 below, and was not kept
    * - V2
@@ -140,14 +141,14 @@ way are in doc/failures.md.
      - iq is read over the last 200 us only within 1 mV of the corner's operating point (the run
        fails otherwise); gmin = 1e-15 everywhere.
      - iq.iq_settle_mv; tests/test_post.py (test_iq, test_iq_on_a_moving_output)
-     - met: VOUT within 0.025 mV of the operating point at every corner
+     - met: VOUT within 0.03 mV of the operating point at every corner
    * - V5
      - No bench reads the voltage across the IP's lv devices (1.6 V in the model cards).
      - medium
      - reveille/stress.py walks the simulated netlist and prints lv_max_v in the wake, start-up,
        line and dip benches.
      - lv_stress rows and their _mc rows; tests/test_stress.py
-     - met: at most 1.04 V nominal and 1.26 V in 90 mismatch samples (start-up, fast_hot)
+     - met: at most 0.78 V nominal and 0.79 V in 90 mismatch samples (start-up, slow_cold)
    * - V6
      - The on-chip picoamp bias was planned beyond the specification: a 100 pA output from a 1:N
        mirror of picoamp devices would not hold the balance tail's ±25 %.
@@ -159,8 +160,8 @@ way are in doc/failures.md.
        pa_func, pa_step_min, pa_startup_bare, pa_startup_bare_window
      - met: IOUT against IREF/8 -5.8 to +7.2 % at 3 sigma of 30 samples a corner, +0.65 to
        +1.07 % nominal; compliance 0.05 to 0.10 %; IOUT settled 60 us after VIN reaches 1.5 V
-       at slow_cold. On the on-chip top: Iq 7.61 nA at tt, VOUT 1.198 to 1.201 V, wake step
-       0.942 V at least, bare start-up 741 us at most. A second reading of the cell with scratch
+       at slow_cold. On the on-chip top: Iq 7.60 nA at tt, VOUT 1.198 to 1.201 V, wake step
+       0.942 V at least, bare start-up 1035 us at most. A second reading of the cell with scratch
        runs found start-up, compliance (1 % loss only above 1.38 V at slow_cold, against the pin's
        1.01 V), leakage at fast_hot (+0.17 % into IOUT) and the ladder's split sound. The
        on-chip top was run without mismatch.
@@ -184,20 +185,20 @@ way are in doc/failures.md.
        start-up from a 1 us supply; chgtol = 1e-16 and trtol = 1 for the femtofarad nodes.
      - startup_instant, startup_instant_mc, startup_mc; tests/test_post.py
        (test_unregulated_reference_fails)
-     - no run stopped; startup_instant 559 / 853 / 136 us, and every mismatch sample settled
-       (1380 us at most)
+     - no run stopped; startup_instant 908 / 1036 / 539 us, and every mismatch sample settled
+       (1250 us at most). With the meter of W4 many operating points at VDD fall back again (W6)
    * - P1
      - Capacitance from PG to VIN costs phase margin (two Cc cost 17 degrees at fast_hot).
      - high
      - PG follows VIN actively through the supply paths; no capacitance added from PG to VIN.
      - pm at fast_hot
-     - met: 55.9 deg at 100 nA
+     - met: 56.1 deg at 100 nA
    * - P2
      - A level gate on the booster's pull-down disables it when a wake comes 20 us after a release.
      - high
      - No level gate was added: the pull-down is never gated.
      - rewake, rewake_mc
-     - met: at least 0.940 V nominal and 0.928 V in 90 mismatch samples
+     - met: at least 0.940 V nominal and 0.923 V in 90 mismatch samples
    * - P3
      - The step model with the static meter law settles about 40 % late.
      - medium
@@ -206,8 +207,8 @@ way are in doc/failures.md.
        from its steps), beside VOUT and PG.
      - model bench at the three corners: model_settle (tt), model_settle_corners,
        model_settle_stretch (stretch); tests/test_model.py
-     - met: 10.7 % at tt (105 against 95 us), 23.1 % at slow_cold, 24.4 % at fast_hot; the
-       10 % stretch missed at every corner
+     - model_settle met: 9.9 % at tt; model_settle_corners open: 25.7 % at slow_cold against
+       25 % (23.1 % before W4), 24.4 % at fast_hot; the 10 % stretch missed at both
    * - P4
      - ±3 % at 3 sigma makes the picoamp divider too large to start.
      - medium
@@ -226,8 +227,8 @@ way are in doc/failures.md.
      - pa_top_startup also starts from a 1 us supply; pa_line runs the line bench's supply steps
        on the on-chip top with 100 fF across the IREF source.
      - pa_startup_instant, pa_startup_instant_window, pa_line_low, pa_line_high
-     - met: 1 us start-up 120 / 332 / 78 us (tt / slow_cold / fast_hot), highest 1.378 V;
-       supply steps 0.941 to 1.405 V. Without mismatch.
+     - met: 1 us start-up 299 / 364 / 82 us (tt / slow_cold / fast_hot), highest 1.368 V;
+       supply steps 0.941 to 1.425 V. Without mismatch.
    * - V6b
      - A rising supply edge of 1 us or faster couples 25 nA through pa_divider's XCk and turns the
        start-up pull-down on briefly: IOUT up to 9.3 % high at fast_hot, back within 10 % in 12 us.
@@ -265,12 +266,19 @@ way are in doc/failures.md.
      - The four event benches start from their operating point, hold it 100 us and fail the run
        if VOUT or NB moves from it by more than 2 mV or VOUT is outside 1.14 to 1.26 V; they save
        only VOUT, NB and the lv nodes. Samples, corners and rows unchanged; the bounce left from a
-       power-up is judged by the startup and wake benches in every sample.
+       power-up is judged by the startup and wake benches in every sample. The start-up and wake
+       benches take their transient operating point at VIN = 0 in 10 us steps (1 us before).
      - tests/test_post.py (the operating-point checks); the CI run below
-     - event benches' simulation from 8103 to 3369 s (runs in a copy of the checkout at -j 4);
-       CI time in the run below. Not reached by that alone: startup and wake at slow_cold still
-       fall back to the 20 ms transient at VIN = 0 (about 2300 s), and a 10 us fallback moved the
-       start-up figures by up to 650 us, so it was not kept
+     - open (ci:minutes): 69 minutes in the CI run at 282b1c6. The event benches' simulation
+       went from 8103 to 3369 s (runs in a copy of the checkout at -j 4), but with the meter of
+       W4 Newton, gmin and source stepping find no operating point in many runs, mostly at
+       slow_cold: 140 of 1,046 runs fall back to the 20 ms transient, 12,800 of the 23,800 s of
+       the regulator's runs (the logs of the CI runs before W4 were not kept, so their count was
+       not taken). In one such deck (dc, slow_cold, VDD 2.0, sample 13)
+       Newton converged in 2 s with the meter's schematic in place of its extraction; the part of
+       the extraction that stops it was not found. Steps of 5 us in that fallback failed in 3 of
+       the 140 runs and were not kept; a 10 us fallback at VIN = 0 that stopped at 10 us moved the
+       start-up figures by up to 650 us and was not kept either
    * - DC sigma
      - The model's DC budget gave 5.8 mV for the sigma of VOUT against 4.15 mV from 30 extracted
        samples (4.63 mV from 100), the cause not traced.
@@ -286,19 +294,21 @@ way are in doc/failures.md.
 The run
 -------
 
-The figures above come from the CI run of 2026-12-25 at commit f755d26: `.ci/run` on a clean
-clone beside the project, with an empty HOME, 35 minutes on 8 cores. It ran `signoff run`
-on the four configurations of signoff/: error_amp, ssf_meter and tail_mirror gave SIGNOFF PASS
-(DRC, LVS and their block rows on the extraction; error_amp's planted layout fault was caught by
-LVS), and reveille_ldo gave SIGNOFF OPEN, 63 of 69 spec items passed, everything that failed listed
-in signoff/pending, both planted circuit faults caught (the Miller capacitor by pm, pg_boost's
-pull-down threshold by model_boost_offset). In that run ssf_meter, tail_mirror and error_amp are
-simulated from their extraction in every bench of the regulator, and pass_stage, pg_boost,
-fb_divider and pa_divider from their schematics. Each _mc row judges every one of 30 mismatch
-samples at each of the three corners (90 in all); the dc rows and pa_ratio_mc are mean and three
-sigma of 30 samples. Figures printed by a bench but judged by no row (stb.ugf_hz, iq.iq_settle_mv,
-the model bench's sigma and noise figures) are read from that run's logs under
-build/signoff/reveille_ldo/spec/. The circuits of the regulator are those of the CI runs at 99ebabe
-and f397773, which gave the same values for every row they share. An earlier CI run of the same
-circuits gave the same results table except model_settle_corners at slow_cold, 23.01 % there
-against 23.06 % here; the cause of that difference in the model bench was not traced.
+The figures above come from the CI run of 2026-12-25 at commit 282b1c6: `.ci/run` on a clean
+clone beside the project, with an empty HOME, 69 minutes on 8 cores (352 unit tests passed). It
+ran `signoff run` on the four configurations of signoff/: error_amp, ssf_meter and tail_mirror
+gave SIGNOFF PASS (DRC, LVS and their block rows on the extraction; error_amp's planted layout
+fault was caught), and reveille_ldo gave SIGNOFF OPEN, 63 of 70 spec items passed, everything
+that failed listed in signoff/pending, both planted circuit faults caught (the Miller capacitor
+and pg_boost's pull-down threshold; faults 2 of 2 passed). In that run ssf_meter, tail_mirror and
+error_amp are simulated from their extraction in every bench of the regulator, and pass_stage,
+pg_boost, fb_divider and pa_divider from their schematics. Each _mc row judges every one of 30
+mismatch samples at each of the three corners (90 in all); the dc rows and pa_ratio_mc are mean
+and three sigma of 30 samples. Figures printed by a bench but judged by no row (stb.ugf_hz,
+iq.iq_settle_mv, the model bench's sigma and noise figures) are read from that run's logs under
+build/signoff/reveille_ldo/spec/. A whole `signoff run signoff/reveille_ldo.toml` at 811eb08,
+whose circuits are those of 282b1c6 (only the start-up and wake benches' step at VIN = 0
+differs), gave the figures that doc/datasheet.md and signoff/pending quote (iq, phase margin,
+start-up times, the line and NB figures, the dc sigma and every missed row) as the CI run did, to
+the digits quoted; its faults stage was stopped before it ended. signoff noted, for the runs whose operating point came from ngspice's
+transient fallback, that a node may float or be unsettled (W6).

@@ -85,7 +85,7 @@ VIN = 1.5 to 2.0 V, 100 pF on VOUT, VREF = 0.9 V behind 10 MOhm and 10 pF, IBIAS
 1 TOhm and 100 fF across its source, corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, passives
 wcs) and fast_hot (ff, 2.0 V, 70 C, passives bcs). "Min" and "max" are over the three corners;
 "mc" figures are over 30 mismatch samples at each corner (90 in all). Unless a line says
-otherwise, every figure is from the CI run at commit 299c6a2 (`.ci/run` on a clean clone,
+otherwise, every figure is from the CI run at commit 282b1c6 (`.ci/run` on a clean clone,
 signoff's values table build/signoff/reveille_ldo/spec/values.csv), on the extracted core with the
 other cells' schematics.
 
@@ -147,7 +147,7 @@ larger in a nominal run. This figure has no sampling spread; the 30-sample ones 
 The dc bench's 4.15 mV (30 samples, the CI run at f755d26) and 4.63 mV (100 samples) were low draws,
 not a property of the extraction. With the meter redrawn for its new bias input, its netlist and so
 the draws changed, and the same 30 samples give 5.48 mV at tt (5.45 and 5.50 mV at slow_cold and
-fast_hot) in the CI run at 299c6a2. The dc bench at tt, 100 samples a run, on the schematic
+fast_hot) in the CI run at 282b1c6. The dc bench at tt, 100 samples a run, on the schematic
 (`signoff sim signoff/reveille_ldo.toml dc --samples 100 --corner tt --schematic`) and on the
 extracted core (the same without `--schematic`), with signoff's default draw and with
 `--seed 2` to `--seed 7`, run at 45df9cf, whose cells, dc bench and layout scripts this branch

@@ -418,6 +418,23 @@ quasi-static: on the extracted meter at tt an upward and a downward ramp put the
 apart, 0.006 mV from the schematic's dc sweep, and the rise ratio within 0.1 %. The ramp takes
 about 2.3 minutes at tt on one core.
 
+## Operating points on the redrawn meter's extraction (open: ci:minutes)
+In the CI run at 282b1c6, 140 of the 1,046 runs of the regulator's benches found no operating
+point by Newton, gmin stepping or source stepping and fell back to the configuration's 20 ms
+transient in 1 us steps: at VDD in 25 dc, 18 dip, 9 burst, 9 rewake, 4 line, 9 start-up, 9 wake
+and 3 other runs, mostly at slow_cold, and at VIN = 0 in 32 start-up, 32 wake and 3 other runs.
+Those runs took 12,800 of the 23,800 s, and CI 69 minutes. ngspice runs by hand of the CI's decks:
+in dc at slow_cold, VDD 2.0, sample 13, Newton converged in 2 s with the meter's schematic in
+place of its extraction; removing the extraction's shorted dummies converged in that deck but not
+in dip's at slow_cold (and in a mismatch sample the draws change with the instance list, so one
+deck decides little); itl1 = 1000, spice3 gmin stepping (gminsteps = 100) and nodesets on eight
+inner nodes at their solved values did not help. On the fallback: 10 us steps at VIN = 0 are kept
+(node voltages within 0.1 mV; the figures of five slow_cold runs of each start-up and wake bench
+within 0.05 %). At VDD, 10 us steps failed with "timestep too small" in the dc deck, and 5 us
+steps failed in 3 of the 140 runs and left one line sample's operating point moving 1.9 mV in
+its first 100 us, against that bench's 2 mV check; a 1 ms supply ramp inside the fallback left PG
+0.40 V higher at 1 mA in the dc deck's sweep. None of these kept; not mended.
+
 ## "Timestep too small" at node vref
 Runs stopped with "timestep too small" at vref during start-up, after a supply step or a wake
 (V8; in the CI runs of this change up to 19 of 540 samples). vref itself moved less than 0.3 mV
