@@ -21,11 +21,7 @@ print startup_vref
 let vdd_v = v(vin)
 set supply = $&vdd_v
 
-* The transient's operating point at VIN = 0 is a balance of leakage currents that Newton's
-* method misses at slow_cold; it then falls back to the configuration's 20 ms transient (optran).
-* Steps of 10 us reach the balance of 1 us steps (at slow_cold, node voltages within 0.1 mV, and
-* the start-up and wake figures of five runs within 0.05 %) in a tenth of the time, so the start
-* from 0 V sets them; the operating point at VDD above keeps the configuration's 1 us.
+* The fallback of the operating point at VIN = 0 in 10 us steps; benches/startup.sp says why.
 optran 1 1 1 10u 20m 0
 alter @vsup[pwl] = [ 0 0 100u $supply ]
 tran 50n 3m 0 2u
