@@ -113,7 +113,8 @@ way are in doc/failures.md.
      - ripple_mc, release_recovery, burst_window, burst_high and their _mc rows, rewake_mc
      - ripple met nominally, ripple_mc met in all 90 mismatch samples (2.74 mV at most);
        release_recovery open (3.1 to 6.6 %); burst nominal met, burst_low_mc and burst_high_mc
-       open (25 and 3 of 90 samples outside); window_mc open (1 of 180 windows, 1.510 V). The high side is the discharge firing the
+       open (25 and 3 of 90 samples outside); window_mc open (1 of 180 windows, 1.510 V). The
+       high side is the discharge firing the
        pull-down; holding the pull-down off during the discharge (three attempts,
        doc/failures.md) left 1 of 90 above but 34 of 90 below, and was not kept
    * - V2
@@ -186,7 +187,7 @@ way are in doc/failures.md.
      - startup_instant, startup_instant_mc, startup_mc; tests/test_post.py
        (test_unregulated_reference_fails)
      - no run stopped; startup_instant 908 / 1036 / 539 us, and every mismatch sample settled
-       (1250 us at most). With the meter of W4 many operating points at VDD fall back again (W6)
+       (1250 us at most). With the meter of W4, 140 of 1,046 runs fall back (W6)
    * - P1
      - Capacitance from PG to VIN costs phase margin (two Cc cost 17 degrees at fast_hot).
      - high
@@ -274,9 +275,9 @@ way are in doc/failures.md.
        W4 Newton, gmin and source stepping find no operating point in many runs, mostly at
        slow_cold: 140 of 1,046 runs fall back to the 20 ms transient, 12,800 of the 23,800 s of
        the regulator's runs (the logs of the CI runs before W4 were not kept, so their count was
-       not taken). In one such deck (dc, slow_cold, VDD 2.0, sample 13)
-       Newton converged in 2 s with the meter's schematic in place of its extraction; the part of
-       the extraction that stops it was not found. Steps of 5 us in that fallback failed in 3 of
+       not taken). In one such deck (dc, slow_cold, VDD 2.0, sample 13) Newton converged in 2 s
+       with the meter's schematic in place of its extraction; the part of the extraction that
+       stops it was not found. Steps of 5 us in that fallback failed in 3 of
        the 140 runs and were not kept; a 10 us fallback at VIN = 0 that stopped at 10 us moved the
        start-up figures by up to 650 us and was not kept either
    * - DC sigma
@@ -310,5 +311,7 @@ build/signoff/reveille_ldo/spec/. A whole `signoff run signoff/reveille_ldo.toml
 whose circuits are those of 282b1c6 (only the start-up and wake benches' step at VIN = 0
 differs), gave the figures that doc/datasheet.md and signoff/pending quote (iq, phase margin,
 start-up times, the line and NB figures, the dc sigma and every missed row) as the CI run did, to
-the digits quoted; its faults stage was stopped before it ended. signoff noted, for the runs whose operating point came from ngspice's
-transient fallback, that a node may float or be unsettled (W6).
+the digits quoted; its faults stage was stopped before it ended. signoff noted, for the runs
+whose operating point came from ngspice's transient fallback, that a node may float or be
+unsettled (W6). A second CI run at 020cb9f, which changes only docs and deck comments after
+282b1c6, took 67 minutes and gave the same verdicts and results table.
