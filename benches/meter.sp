@@ -35,7 +35,11 @@ Vpg vin pg 0.3
 Vtail tail_a tail_m 0
 Xamp vin 0 amp_in amp_in tail_a vcp pg error_amp
 
-.options abstol=1e-16 gmin=1e-15
+* abstol 10 fA: the meter's current is at least 1 nA everywhere it is read. At 0.1 fA each step of
+* the 312 ms ramp on the extracted meter took about 25 Newton iterations; see benches/model/meter.sp.
+* Sparse 1.3 over the configuration's KLU: on the meter's ramp KLU took 28 Newton iterations a
+* time point against Sparse's 2, with singular-matrix warnings at PSP's noise nodes.
+.options abstol=1e-14 gmin=1e-15 sparse
 .save v(inp) v(inn) i(Vabs) i(Vtail) i(Vddm)
 
 .control

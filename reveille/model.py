@@ -945,7 +945,9 @@ class Bench:
             body = body.replace(old, new)
         header = mismatch_header(self.header) if mismatch else self.header
         (self.folder / f"{name}.header.spice").write_text(header)
-        parts = [title, f".include {name}.header.spice", f".include {self.netlist}"]
+        # Sparse 1.3 over the header's KLU: on the meter's block run KLU took 28 Newton iterations
+        # a time point against Sparse's 2, with singular-matrix warnings at PSP's noise nodes
+        parts = [title, f".include {name}.header.spice", ".options sparse", f".include {self.netlist}"]
         if top:
             parts.append(top_wiring())
         if cells:

@@ -27,7 +27,10 @@ Vpg vin pg 0.3
 Vtail tail_a tail_m 0
 Xamp vin 0 amp_in amp_in tail_a vcp pg error_amp
 
-.options abstol=1e-16 gmin=1e-15
+* abstol 10 fA: every current read here is above 1 nA. At 0.1 fA each ramp step of the extracted
+* meter took about 25 Newton iterations (1 fA: 12, 10 fA: 2); the law, and both step responses, moved
+* by less than 3e-4 of their peak in a tt run of this deck at 10 fA against 0.1 fA.
+.options abstol=1e-14 gmin=1e-15
 .save v(inp) v(inn) i(Vtail)
 
 .control

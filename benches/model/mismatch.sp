@@ -22,7 +22,10 @@ Xamp_K vin 0 inp inn tail_K vcp_K out_K error_amp
 Vmeas_K out_K pgn 0
 * end sample
 
-.options abstol=1e-16 gmin=1e-15
+* abstol 10 fA: the offsets are read where each output current crosses zero on a slope of about
+* 25 nA/V, so 10 fA is 0.4 uV; a tt run of this deck at 10 fA against 0.1 fA moved no offset of
+* the 30 by more than 0.05 uV.
+.options abstol=1e-14 gmin=1e-15
 
 .control
 set wr_singlescale
