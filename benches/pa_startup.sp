@@ -18,6 +18,8 @@ let pa_iout_op = i(Vout)
 print pa_iout_op
 let vdd_v = v(vin)
 * The fallback of the operating point at VIN = 0 in 10 us steps; benches/startup.sp says why.
+* Sparse 1.3 for the operating point at VIN = 0; benches/startup.sp says why.
+option sparse
 optran 1 1 1 10u 20m 0
 alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
 save vin i(Vout)

@@ -22,6 +22,8 @@ let vdd_v = v(vin)
 set supply = $&vdd_v
 
 * The fallback of the operating point at VIN = 0 in 10 us steps; benches/startup.sp says why.
+* Sparse 1.3 for the operating point at VIN = 0; benches/startup.sp says why.
+option sparse
 optran 1 1 1 10u 20m 0
 alter @vsup[pwl] = [ 0 0 100u $supply ]
 tran 50n 3m 0 2u

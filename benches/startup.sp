@@ -26,6 +26,11 @@ set supply = $&vdd_v
 * Steps of 10 us reach the balance of 1 us steps (at slow_cold, node voltages within 0.1 mV, and
 * the start-up and wake figures of five runs within 0.05 %) in a tenth of the time, so the start
 * from 0 V sets them; the operating point at VDD above keeps the configuration's 1 us.
+* The operating point at VIN = 0 is solved with Sparse 1.3, not the configuration's KLU: with
+* every device off, KLU finds the matrix singular and falls back where Sparse's Newton converges
+* (46 of this bench's 93 runs fell back with KLU in the CI run at 0c9eead, 34 with Sparse in the
+* run at 282b1c6); the operating point at VDD above keeps KLU.
+option sparse
 optran 1 1 1 10u 20m 0
 alter @vsup[pwl] = [ 0 0 100u $supply ]
 tran 50n 3m 0 2u

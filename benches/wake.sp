@@ -29,6 +29,8 @@ print wake_vref_light wake_vref_heavy
 
 let vdd_v = vin[0]
 * The fallback of the operating point at VIN = 0 in 10 us steps; benches/startup.sp says why.
+* Sparse 1.3 for the operating point at VIN = 0; benches/startup.sp says why.
+option sparse
 optran 1 1 1 10u 20m 0
 alter @vsup[pwl] = [ 0 0 100u $&vdd_v ]
 tran 50n 3.6m 0 1u

@@ -418,7 +418,7 @@ quasi-static: on the extracted meter at tt an upward and a downward ramp put the
 apart, 0.006 mV from the schematic's dc sweep, and the rise ratio within 0.1 %. The ramp takes
 about 2.3 minutes at tt on one core.
 
-## Operating points on the redrawn meter's extraction (open: ci:minutes)
+## Operating points on the redrawn meter's extraction (in part mended; open: ci:minutes)
 In the CI run at 282b1c6, 140 of the 1,046 runs of the regulator's benches found no operating
 point by Newton, gmin stepping or source stepping and fell back to the configuration's 20 ms
 transient in 1 us steps: at VDD in 25 dc, 18 dip, 9 burst, 9 rewake, 4 line, 9 start-up, 9 wake
@@ -434,6 +434,38 @@ within 0.05 %). At VDD, 10 us steps failed with "timestep too small" in the dc d
 steps failed in 3 of the 140 runs and left one line sample's operating point moving 1.9 mV in
 its first 100 us, against that bench's 2 mV check; a 1 ms supply ramp inside the fallback left PG
 0.40 V higher at 1 mA in the dc deck's sweep. None of these kept; not mended.
+
+Traced further on those decks, by hand (ngspice 45, the CI run's run.sp and cells.spice, one
+process each): with the fallback switched off, Newton ends with every node at NaN ("trouble
+with node xdut.xmeter.g2"), so a device's equations blow up on a wild Newton step; removing any
+one of the first seven shorted dummies lets dc slow_cold VDD 2.0 sample 13 converge, but that
+changes every later device's mismatch draw, so it tells of the draw, not of the dummies;
+reltol = 1e-3, abstol = 1e-14, pivrel, pivtol, gmin = 1e-14, gminsteps = 50 and srcsteps = 50 did
+not help. The KLU solver helped: of the 139 decks that fell back (the meter bench's was not
+rerun to its end), KLU found the operating point by Newton in 38, a dc run then taking 2 to 4 s
+(52 to 92 s before); of the 68 outside the start-up and wake benches it found 36, and of those
+benches' 71, whose operating point is mostly taken at VIN = 0, 2. On the 21 decks compared field by field, every printed figure agreed within 0.12 % (the
+recovery percentages; VOUT within 20 uV), and the operating points KLU found moved at most 1 uV
+in the benches' 100 us check. In the 60 dc runs at slow_cold (`signoff sim ... dc --corner
+slow_cold --samples 30`) 13 fell back with KLU against 21 with Sparse; two of the 13 had
+converged with Sparse. KLU prints "singular matrix" warnings at the meter's leakage-held node
+x1 and at PSP's internal noise nodes during the first Newton steps, and signoff takes those runs.
+Mended in part: signoff/reveille_ldo.toml solves with KLU. The fallback in 5 us steps was tried
+again on the 32 decks at VDD that still fall back with KLU: 2 failed (timestep too small); not
+kept.
+
+## The model bench past its 10 minutes
+In the CI run of the submission at 324bbb7 the model bench at tt had not finished after its 10
+minutes, so spec:model_settle_stretch had no value and the faults stage failed ("model_boost_offset
+fails without the fault too"). On a clean clone it had taken 463 to 529 s, 262 s of it the meter's
+block run: the 162 ms ramp of the extracted meter took about 25 Newton iterations a time point at
+abstol = 0.1 fA (`rusage all`: 20,238 iterations for 798 points in the first 40 ms; 1 fA: 6,621;
+10 fA: 941). The spec meter bench's 312 ms ramp took 616 s for the same reason. Fix: abstol =
+10 fA in the meter's decks and the model's mismatch run (every current read there is above 1 nA;
+the law and the 30 offsets moved by less than 3e-4 and 0.05 uV), and the model's block runs and
+the meter bench on Sparse, since KLU took 28 iterations a point on the meter's ramp. The model
+bench at tt: 2 min 44 s, its figures within 5e-4 of the run before (settle error 9.873 against
+9.878 %); the meter bench at tt: 20 s, its minimum offset 0.025 mV against 0.031 mV.
 
 ## "Timestep too small" at node vref
 Runs stopped with "timestep too small" at vref during start-up, after a supply step or a wake
