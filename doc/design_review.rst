@@ -187,7 +187,8 @@ way are in doc/failures.md.
      - startup_instant, startup_instant_mc, startup_mc; tests/test_post.py
        (test_unregulated_reference_fails)
      - no run stopped; startup_instant 908 / 1036 / 539 us, and every mismatch sample settled
-       (1250 us at most). With the meter of W4, 140 of 1,046 runs fall back (W6)
+       (1250 us at most). With the meter of W4, 140 runs fell back at 282b1c6 and 107 of 857 at
+       293bfb9 (W6)
    * - P1
      - Capacitance from PG to VIN costs phase margin (two Cc cost 17 degrees at fast_hot).
      - high
@@ -269,17 +270,23 @@ way are in doc/failures.md.
        only VOUT, NB and the lv nodes. Samples, corners and rows unchanged; the bounce left from a
        power-up is judged by the startup and wake benches in every sample. The start-up and wake
        benches take their transient operating point at VIN = 0 in 10 us steps (1 us before).
+       The regulator's benches solve with KLU, the start-up and wake benches' transients from
+       VIN = 0 with Sparse; the meter's decks and the model's mismatch run at 10 fA abstol.
      - tests/test_post.py (the operating-point checks); the CI run below
-     - open (ci:minutes): 69 minutes in the CI run at 282b1c6. The event benches' simulation
-       went from 8103 to 3369 s (runs in a copy of the checkout at -j 4), but with the meter of
-       W4 Newton, gmin and source stepping find no operating point in many runs, mostly at
-       slow_cold: 140 of 1,046 runs fall back to the 20 ms transient, 12,800 of the 23,800 s of
-       the regulator's runs (the logs of the CI runs before W4 were not kept, so their count was
-       not taken). In one such deck (dc, slow_cold, VDD 2.0, sample 13) Newton converged in 2 s
-       with the meter's schematic in place of its extraction; the part of the extraction that
-       stops it was not found. Steps of 5 us in that fallback failed in 3 of
-       the 140 runs and were not kept; a 10 us fallback at VIN = 0 that stopped at 10 us moved the
-       start-up figures by up to 650 us and was not kept either
+     - open (ci:minutes): 53 minutes in the CI run at 293bfb9 (69 at 282b1c6). The event
+       benches' simulation went from 8103 to 3369 s (runs in a copy of the checkout at -j 4). With
+       the meter of W4, Newton, gmin and source stepping found no operating point in 140 runs at
+       282b1c6 (12,800 of the 23,800 s), mostly at slow_cold: Newton ends with every node at NaN.
+       The KLU solver (signoff/reveille_ldo.toml) found 36 of the 68 at VDD in hand runs of those
+       decks, every printed figure of the 21 compared within 0.12 %; the start-up and wake benches keep Sparse for
+       their transients from VIN = 0, where KLU finds the matrix singular. The meter's decks at
+       10 fA abstol took the meter bench from 616 to 20 s and the model bench from 463-529 to
+       204-311 s a corner. At 293bfb9, 107 of 857 runs still fall back (7,700 of 19,900 s), 69
+       of them in the start-up and wake benches. Steps of 5 us in that fallback failed in 2 of 32
+       decks at VDD and were not kept; a 10 us fallback at VIN = 0 that stopped at 10 us moved the
+       start-up figures by up to 650 us and was not kept either. In the CI run of the submission
+       at 324bbb7 the model bench at tt ran past its 10 minutes and the faults stage failed
+       (doc/failures.md, "The model bench past its 10 minutes")
    * - DC sigma
      - The model's DC budget gave 5.8 mV for the sigma of VOUT against 4.15 mV from 30 extracted
        samples (4.63 mV from 100), the cause not traced.
@@ -315,3 +322,11 @@ the digits quoted; its faults stage was stopped before it ended. signoff noted, 
 whose operating point came from ngspice's transient fallback, that a node may float or be
 unsettled (W6). A second CI run at 020cb9f, which changes only docs and deck comments after
 282b1c6, took 67 minutes and gave the same verdicts and results table.
+
+The CI run of the submission at 324bbb7 failed: the model bench at tt had not finished in its 10
+minutes (W6). The CI run at 293bfb9 (KLU, the meter's decks at 10 fA abstol, Sparse for the
+start-up and wake benches' transients from VIN = 0; a clean clone, an empty HOME) took 53
+minutes and was green: 352 unit tests passed, the three drawn blocks SIGNOFF PASS, reveille_ldo
+SIGNOFF OPEN with the same 63 of 70 spec items, the same seven misses, all in signoff/pending,
+and faults 2 of 2. Its results table (README) matches 282b1c6's row by row within one unit of
+the last digit shown, except meter_min (0.025 against 0.031 mV).

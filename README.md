@@ -44,8 +44,8 @@ from their schematics.
 ## Results
 
 Each row's worst figure at each corner, made by `python3 -m reveille.results` from
-build/signoff/reveille_ldo/spec/values.csv of the CI run of 2026-12-25 at commit 282b1c6
-(`.ci/run` on a clean clone, 69 minutes). The Source column says what made each figure:
+build/signoff/reveille_ldo/spec/values.csv of the CI run of 2026-12-25 at commit 293bfb9
+(`.ci/run` on a clean clone, 53 minutes). The Source column says what made each figure:
 "extracted" where every cell of the bench is simulated as configured (the meter bench: the three
 drawn blocks from their extraction), "extracted + schematic" where the drawn core (ssf_meter,
 tail_mirror, error_amp) is extracted and the cells that are not drawn (pass_stage, pg_boost,
@@ -60,7 +60,7 @@ met on the extraction in the same run.
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|
 | iq_typ | <= 10 | nA | 6.077 |  |  | extracted + schematic |
-| iq | <= 40 | nA | 6.077 | 5.445 | 10.44 | extracted + schematic |
+| iq | <= 40 | nA | 6.077 | 5.446 | 10.44 | extracted + schematic |
 | iq_stretch (stretch) | <= 5 | nA | 6.077 |  |  | extracted + schematic |
 | vout_low | >= 1.14 | V | 1.183 | 1.183 | 1.181 | extracted + schematic |
 | vout_high | <= 1.26 | V | 1.217 | 1.217 | 1.217 | extracted + schematic |
@@ -68,30 +68,30 @@ met on the extraction in the same run.
 | pm | >= 40 | deg | 61.76 | 64.87 | 56.06 | extracted + schematic |
 | pm_stretch (stretch) | >= 55 | deg | 61.76 | 64.87 | 56.06 | extracted + schematic |
 | step_min | >= 0.9 | V | 0.969 | 0.9852 | 0.9416 | extracted + schematic |
-| step_settle | <= 300 | us | 97.68 | 97.73 | 88.21 | extracted + schematic |
+| step_settle | <= 300 | us | 97.69 | 97.75 | 88.21 | extracted + schematic |
 | psr | >= 30 | dB | 44.49 | 44.88 | 46.16 | extracted + schematic |
 | func_typ | 1.14 .. 1.26 | V | 1.199 .. 1.201 |  |  | extracted + schematic |
 | func | 1.14 .. 1.26 | V | 1.199 .. 1.201 | 1.199 .. 1.201 | 1.198 .. 1.201 | extracted + schematic |
 | func_window | 0.9 .. 1.5 | V | 0.969 .. 1.42 | 0.9852 .. 1.413 | 0.9416 .. 1.446 | extracted + schematic |
-| startup | <= 2000 | us | 568.8 | 740.2 | 472.8 | extracted + schematic |
-| meter_min | <= 10 | mV | 0.03119 |  |  | extracted |
+| startup | <= 2000 | us | 568.8 | 740.3 | 472.8 | extracted + schematic |
+| meter_min | <= 10 | mV | 0.02503 |  |  | extracted |
 | meter_rise | >= 3 |  | 5.775 |  |  | extracted |
-| model_settle | <= 25 | % | 9.878 |  |  | model |
+| model_settle | <= 25 | % | 9.873 |  |  | model |
 | ripple | <= 10 | mV | 0.8791 | 0.3656 | 1.591 | extracted + schematic |
 | rewake | >= 0.9 | V | 0.9661 | 0.9814 | 0.9397 | extracted + schematic |
 | startup_bare | <= 2000 | us | 970.2 | 1106 | 615.3 | extracted + schematic |
 | startup_bare_window | <= 1.5 | V | 1.208 | 1.294 | 1.21 | extracted + schematic |
 | startup_instant | <= 2000 | us | 908.2 | 1036 | 539.1 | extracted + schematic |
 | startup_instant_window | <= 1.5 | V | 1.208 | 1.293 | 1.209 | extracted + schematic |
-| release_recovery | <= 2 | % | 4.318 | 3.137 | 6.55 | extracted + schematic |
+| release_recovery | <= 2 | % | 4.318 | 3.138 | 6.55 | extracted + schematic |
 | burst_window | >= 0.9 | V | 0.969 | 0.9801 | 0.9415 | extracted + schematic |
 | burst_high | <= 1.5 | V | 1.357 | 1.339 | 1.39 | extracted + schematic |
-| line_low | >= 0.9 | V | 0.9734 | 0.9874 | 0.9423 | extracted + schematic |
+| line_low | >= 0.9 | V | 0.9734 | 0.9873 | 0.9423 | extracted + schematic |
 | line_high | <= 1.5 | V | 1.392 | 1.378 | 1.422 | extracted + schematic |
 | line_stretch (stretch) | <= 60 | mV | 168.3 | 164.7 | 174.7 | extracted + schematic |
 | nb_line | <= 5 | mV | 18.07 | 31.14 | 15.85 | extracted + schematic |
 | dip_low | >= 0.9 | V | 1.013 | 1.026 | 0.9957 | extracted + schematic |
-| dip_recovery | <= 2 | % | 1.427 | 0.347 | 0.3483 | extracted + schematic |
+| dip_recovery | <= 2 | % | 1.427 | 0.3455 | 0.3483 | extracted + schematic |
 | lv_stress_wake | <= 1.6 | V | 0.6204 | 0.6756 | 0.6089 | extracted + schematic |
 | lv_stress_startup | <= 1.6 | V | 0.7674 | 0.7811 | 0.7326 | extracted + schematic |
 | lv_stress_line | <= 1.6 | V | 0.6214 | 0.7099 | 0.6063 | extracted + schematic |
@@ -101,16 +101,16 @@ met on the extraction in the same run.
 | window_mc | 0.9 .. 1.5 | V | 0.9556 .. 1.453 | 0.9721 .. 1.447 | 0.9266 .. 1.51 | extracted + schematic |
 | startup_mc | <= 2000 | us | 602.2 | 915.7 | 826.3 | extracted + schematic |
 | ripple_mc | <= 10 | mV | 2.383 | 2.324 | 2.744 | extracted + schematic |
-| rewake_mc | >= 0.9 | V | 0.9513 | 0.9654 | 0.9231 | extracted + schematic |
+| rewake_mc | >= 0.9 | V | 0.9512 | 0.9655 | 0.9231 | extracted + schematic |
 | startup_bare_mc | <= 2000 | us | 1206 | 1314 | 745.2 | extracted + schematic |
 | startup_instant_mc | <= 2000 | us | 1129 | 1250 | 658.3 | extracted + schematic |
 | startup_window_mc | <= 1.5 | V | 1.22 | 1.31 | 1.221 | extracted + schematic |
-| burst_low_mc | >= 0.9 | V | 0.8222 | 0.7932 | 0.8 | extracted + schematic |
+| burst_low_mc | >= 0.9 | V | 0.8222 | 0.7931 | 0.8 | extracted + schematic |
 | burst_high_mc | <= 1.5 | V | 1.508 | 1.492 | 1.518 | extracted + schematic |
 | line_low_mc | >= 0.9 | V | 0.9419 | 0.955 | 0.9209 | extracted + schematic |
 | line_high_mc | <= 1.5 | V | 1.428 | 1.442 | 1.452 | extracted + schematic |
-| dip_low_mc | >= 0.9 | V | 0.9791 | 0.9932 | 0.969 | extracted + schematic |
-| dip_recovery_mc | <= 2 | % | 2.94 | 3.24 | 0.5944 | extracted + schematic |
+| dip_low_mc | >= 0.9 | V | 0.9791 | 0.9931 | 0.969 | extracted + schematic |
+| dip_recovery_mc | <= 2 | % | 2.941 | 3.24 | 0.5945 | extracted + schematic |
 | lv_stress_wake_mc | <= 1.6 | V | 0.6668 | 0.6913 | 0.6328 | extracted + schematic |
 | lv_stress_startup_mc | <= 1.6 | V | 0.7779 | 0.7883 | 0.7482 | extracted + schematic |
 | lv_stress_line_mc | <= 1.6 | V | 0.6344 | 0.7381 | 0.6336 | extracted + schematic |
@@ -118,19 +118,19 @@ met on the extraction in the same run.
 | pa_ratio | -10 .. 10 | % | 0.7253 .. 0.7253 | 0.6522 .. 0.6522 | 1.065 .. 1.065 | schematic |
 | pa_ratio_mc | -10 .. 10 | % | -5.178 .. 6.688 | -5.823 .. 7.2 | -4.067 .. 6.241 | schematic |
 | pa_ratio_stretch (stretch) | -3 .. 3 | % | -5.178 .. 6.688 | -5.823 .. 7.2 | -4.067 .. 6.241 | schematic |
-| pa_compliance | <= 1 | % | 0.04669 | 0.0695 | 0.1002 | schematic |
+| pa_compliance | <= 1 | % | 0.04669 | 0.06949 | 0.1002 | schematic |
 | pa_iout_startup | <= 300 | us | 78.24 | 60.23 | 100.1 | schematic |
 | pa_iq_typ | <= 10 | nA | 7.604 |  |  | extracted + schematic |
 | pa_func | 1.14 .. 1.26 | V | 1.199 .. 1.201 | 1.199 .. 1.201 | 1.198 .. 1.201 | extracted + schematic |
 | pa_step_min | >= 0.9 | V | 0.9692 | 0.9856 | 0.9419 | extracted + schematic |
 | pa_startup_bare | <= 2000 | us | 879.4 | 1035 | 327.1 | extracted + schematic |
 | pa_startup_bare_window | <= 1.5 | V | 1.208 | 1.294 | 1.225 | extracted + schematic |
-| pa_startup_instant | <= 2000 | us | 299.3 | 363.6 | 82.07 | extracted + schematic |
+| pa_startup_instant | <= 2000 | us | 299.3 | 363.6 | 82.08 | extracted + schematic |
 | pa_startup_instant_window | <= 1.5 | V | 1.294 | 1.368 | 1.358 | extracted + schematic |
-| pa_line_low | >= 0.9 | V | 0.9718 | 0.9824 | 0.9414 | extracted + schematic |
+| pa_line_low | >= 0.9 | V | 0.9719 | 0.9824 | 0.9414 | extracted + schematic |
 | pa_line_high | <= 1.5 | V | 1.394 | 1.38 | 1.425 | extracted + schematic |
-| model_settle_corners | <= 25 | % |  | 25.69 | 24.39 | model |
-| model_settle_stretch (stretch) | <= 10 | % | 9.878 | 25.69 | 24.39 | model |
+| model_settle_corners | <= 25 | % |  | 25.68 | 24.38 | model |
+| model_settle_stretch (stretch) | <= 10 | % | 9.873 | 25.68 | 24.38 | model |
 | model_divider_sigma | <= 3.33 | mV | 1.28 | 1.315 | 1.318 | model |
 | model_amplifier_sigma | <= 6.67 | mV | 5.661 | 5.639 | 5.658 | model |
 | model_boost_offset | -5 .. 5 | mV | -0.01125 .. -0.01125 | -0.0001087 .. -0.0001087 | -0.5869 .. -0.5869 | model |
@@ -153,19 +153,23 @@ layout/rules.py, then the list of open items:
 Both make their own Python environment in build/venv (numpy, scipy, matplotlib, pytest, klayout)
 when the system's Python lacks numpy, scipy or matplotlib, and put it first on PATH for the
 benches' post scripts and the model bench. `.ci/run` does the same and calls `make test`. On this
-machine (8 cores) the CI run named above took 69 minutes, against an aim of 25; it was not run on
-2 cores. Its ngspice runs of the regulator's benches add up to 23,800 s, each timed with eight
-running at once (from the run folders' file times), and the model bench's to about 1,500 s.
-Tried toward the aim: the event benches (dip, burst, rewake, line) start from their operating
-point instead of a 2.5 ms start-up (their simulation 8,100 s before, 3,400 s after, at -j 4); the
+machine (8 cores) the CI run named above took 53 minutes, against an aim of 25; it was not run on
+2 cores. Its 857 ngspice runs of the regulator's benches add up to about 19,900 s, each timed with
+eight running at once (from the run folders' file times), and the model bench's to 765 s. Tried
+toward the aim: the event benches (dip, burst, rewake, line) start from their operating point
+instead of a 2.5 ms start-up (their simulation 8,100 s before, 3,400 s after, at -j 4); the
 start-up and wake benches' transient operating point at VIN = 0 in 10 us steps instead of 1 us
-(about ten times faster where it falls back, figures of five slow_cold runs within 0.05 %). What
-is left: in 140 of the 1,046 runs Newton, gmin and source stepping find no operating point, mostly
-at slow_cold, and the run falls back to the 20 ms transient of signoff/reveille_ldo.toml: at VDD
-in 25 dc, 18 dip, 9 burst, 9 rewake, 4 line, 9 start-up, 9 wake and 3 other runs, and at VIN = 0
-in 32 start-up, 32 wake and 3 other runs (all but iq's now in 10 us steps). Those 140 runs took 12,800 s, half the
-total. Steps of 5 us in the configuration's fallback halved their time but failed in 3 of the 140
-runs (timestep too small), so they were not kept. signoff/pending holds the CI time as ci:minutes.
+(about ten times faster where it falls back, figures of five slow_cold runs within 0.05 %); the
+KLU solver in signoff/reveille_ldo.toml, with which Newton found 36 of the 68 operating points at
+VDD that fell back with Sparse in the 282b1c6 run (its decks rerun by hand) (the start-up and wake benches keep Sparse for their transients
+from VIN = 0, where KLU finds the matrix singular); the meter's decks at 10 fA abstol (the meter
+bench from 616 to 20 s, the model bench from 463 to 529 s a corner to 204 to 311 s). The run
+before these two changes, at 282b1c6, took 69 minutes. What is left: 107 of the 857 runs still
+fall back to the 20 ms transient of signoff/reveille_ldo.toml (7,700 s), 69 of them in the start-up
+and wake benches (pa_top_startup and pa_wake included), mostly at VIN = 0; steps of 5 us in that fallback failed in 2 of the
+32 decks at VDD tried, so they were not kept. The other runs spend their time in the PSP models'
+evaluation: a burst run takes about 4,600 time points in 1 us steps at most, and about 2.8
+Newton iterations each. signoff/pending holds the CI time as ci:minutes.
 
 Outside CI: `make gds` draws the core into build/gds/ (and rewrites the layout pictures in
 doc/plots/), `make rules` measures LU.b and the wide-line spacing on it, `make plots` runs the

@@ -87,7 +87,10 @@ wcs) and fast_hot (ff, 2.0 V, 70 C, passives bcs). "Min" and "max" are over the 
 "mc" figures are over 30 mismatch samples at each corner (90 in all). Unless a line says
 otherwise, every figure is from the CI run at commit 282b1c6 (`.ci/run` on a clean clone,
 signoff's values table build/signoff/reveille_ldo/spec/values.csv), on the extracted core with the
-other cells' schematics.
+other cells' schematics. The CI run at 293bfb9, which solves the regulator's benches with KLU and
+reads the meter at 10 fA abstol (doc/failures.md, "The model bench past its 10 minutes"), gave the
+README's results table, compared row by row with 282b1c6's, within one unit of the last digit
+shown, except the meter's minimum offset: 0.025 mV, the figure given below.
 
 | parameter | conditions | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -111,7 +114,7 @@ other cells' schematics.
 | Supply step | 1.5 to 2.0 V and back, 10 us edges, 100 nA and 1 mA: VOUT range | 0.942 | | 1.422 | V | extracted core |
 | Supply step, mc | as above, 30 samples a corner | 0.921 | | 1.452 | V | extracted core |
 | NB 20 us after a supply step | the bias bus's change, line bench | | 18.1 | 31.1 | mV | extracted core (unmet, see limits) |
-| Meter minimum offset | meter bench, tt | | 0.031 | | mV | extracted core |
+| Meter minimum offset | meter bench, tt, CI run at 293bfb9 | | 0.025 | | mV | extracted core |
 | Meter rise ratio | I(±100 mV) / I(min), tt | | 5.77 | | | extracted core |
 | Voltage on lv devices | any terminal pair, every transient | | | 0.79 | V | extracted core |
 | pa_divider: IOUT / (IREF/8) | mean ± 3 sigma of 30 samples | -5.8 | +0.7 | +7.2 | % | schematic |

@@ -450,7 +450,13 @@ in the benches' 100 us check. In the 60 dc runs at slow_cold (`signoff sim ... d
 slow_cold --samples 30`) 13 fell back with KLU against 21 with Sparse; two of the 13 had
 converged with Sparse. KLU prints "singular matrix" warnings at the meter's leakage-held node
 x1 and at PSP's internal noise nodes during the first Newton steps, and signoff takes those runs.
-Mended in part: signoff/reveille_ldo.toml solves with KLU. The fallback in 5 us steps was tried
+In a CI run at 0c9eead with KLU throughout (stopped after its dc, start-up, wake and rewake
+benches), the start-up bench's operating point at VIN = 0 fell back in 46 of 93 runs against 34
+with Sparse (and wake's in 46 against 35): with every device off KLU finds the matrix singular,
+where Sparse's Newton converges. Mended in part: signoff/reveille_ldo.toml solves with KLU, and
+the start-up and wake benches switch to Sparse (`option sparse` in the control section) for
+their transients from VIN = 0; a tt start-up deck then fell back in neither of its two
+transients (38 s against 54 s, the same operating point at VDD). The fallback in 5 us steps was tried
 again on the 32 decks at VDD that still fall back with KLU: 2 failed (timestep too small); not
 kept.
 
