@@ -329,4 +329,6 @@ start-up and wake benches' transients from VIN = 0; a clean clone, an empty HOME
 minutes and was green: 352 unit tests passed, the three drawn blocks SIGNOFF PASS, reveille_ldo
 SIGNOFF OPEN with the same 63 of 70 spec items, the same seven misses, all in signoff/pending,
 and faults 2 of 2. Its results table (README) matches 282b1c6's row by row within one unit of
-the last digit shown, except meter_min (0.025 against 0.031 mV).
+the last digit shown, except meter_min (0.025 against 0.031 mV). A second CI run at 74f286a,
+which changes only docs and signoff/pending after 293bfb9, took 50 minutes and gave the same
+verdicts, fail lines and results table.
