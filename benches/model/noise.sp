@@ -24,7 +24,7 @@ Vtop top 0 dc 1.2 ac 1
 Xdivider top fb 0 fb_divider
 
 .param offset = 0
-.options abstol=1e-16 gmin=1e-15 sparse
+.options abstol=1e-16 gmin=1e-15
 
 .control
 set wr_singlescale

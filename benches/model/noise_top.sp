@@ -15,7 +15,6 @@ Rwire vout vsense 1
 Cload vout 0 100p
 Bload vout 0 I = 100n*0.5*(1 + tanh((V(vout) - 0.15)/40m))
 
-.options sparse
 
 .control
 set wr_singlescale
