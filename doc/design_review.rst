@@ -298,6 +298,13 @@ way are in doc/failures.md.
        device on the simulated netlist.
      - model bench (device_sigma_vout_mv); tests/test_model.py; doc/datasheet.md (the runs)
      - traced: 5.43 mV device by device on the extraction, 5.39 mV on the schematic
+   * - D1
+     - The datasheet claimed 0.79 V on lv devices in every transient, a power-up without
+       overshoot, and 141 us settling over mismatch.
+     - low
+     - Conditions and wording mended in doc/datasheet.md.
+     - lv_stress rows, func_window, settle_mc
+     - mended
 
 The run
 -------

@@ -15,7 +15,7 @@ Features:
 - 1.2 V within 1.14 to 1.26 V over load, supply, corners and mismatch, before trim.
 - Stable from 100 nA to 1 mA on 100 pF alone: 56 to 65 degrees of phase margin at 100 nA.
 - A 100 nA to 1 mA wake step with 10 us edges stays above 0.93 V and settles within 2 % in
-  under 100 us nominally, 141 us at worst over mismatch.
+  under 100 us nominally, 166 us at worst over mismatch.
 - 140 mV dropout at 1 mA.
 - Two versions: `reveille_ldo` takes a 100 pA bias current at its IBIAS pin; `reveille_ldo_pa`
   divides an 800 pA chip bias down to that 100 pA on chip.
@@ -76,8 +76,11 @@ so, and the loop then settles on the boosted amplifier. A release works the othe
 pull-up lifts PG, the clamp stops PG where the pass would carry about 28 nA, and the clamp's
 excess current, mirrored 40 times, discharges VOUT's overshoot.
 
-At power-up the hold in pg_boost keeps PG at VIN until the bias is up, so VOUT rises once, under
-control of the loop. A supply dip inside the input range does not re-arm the hold.
+At power-up the hold in pg_boost keeps PG at VIN until the bias is up. The loop then takes over
+from dropout, so VOUT overshoots 1.2 V before it settles. The wake bench's highest VOUT, start-up
+included, is func_window's figure (1.446 V at fast_hot); with no capacitance across the bias
+source (the start-up bench) VOUT peaks at 1.294 V at most (startup_bare_window, slow_cold). A
+supply dip inside the input range does not re-arm the hold.
 
 ## Electrical characteristics
 
@@ -107,7 +110,7 @@ shown, except the meter's minimum offset: 0.025 mV, the figure given below.
 | Lowest VOUT, wake step, mc | | 0.927 | | | V | extracted core |
 | Settling to 2 %, wake step | | 88 | 98 | 98 | us | extracted core |
 | Settling to 2 %, wake step, mc | | | | 166 | us | extracted core |
-| Highest VOUT, release | 1 mA to 100 nA | | 1.42 | 1.45 | V | extracted core |
+| Highest VOUT, wake bench | whole run: start-up (VIN from 0 in 100 us), then the 1 mA to 100 nA release | | 1.42 | 1.45 | V | extracted core |
 | VOUT 50 us after a release | from the operating point | 3.1 | 4.3 | 6.6 | % | extracted core (unmet, see limits) |
 | Start-up | VIN ramp 0 to VIN in 100 us, to 2 % | 473 | 569 | 740 | us | extracted core |
 | Start-up, bare bias source | no capacitance across IBIAS | 615 | 970 | 1106 | us | extracted core |
@@ -116,7 +119,7 @@ shown, except the meter's minimum offset: 0.025 mV, the figure given below.
 | NB 20 us after a supply step | the bias bus's change, line bench | | 18.1 | 31.1 | mV | extracted core (unmet, see limits) |
 | Meter minimum offset | meter bench, tt, CI run at 293bfb9 | | 0.025 | | mV | extracted core |
 | Meter rise ratio | I(±100 mV) / I(min), tt | | 5.77 | | | extracted core |
-| Voltage on lv devices | any terminal pair, every transient | | | 0.79 | V | extracted core |
+| Voltage on lv devices | any terminal pair, sign-off benches (VIN ramped from 0 in 100 us or stepped on in 1 us; below) | | | 0.79 | V | extracted core |
 | pa_divider: IOUT / (IREF/8) | mean ± 3 sigma of 30 samples | -5.8 | +0.7 | +7.2 | % | schematic |
 | pa_divider: IOUT settled to 10 % | after VIN reaches 1.5 V, slow_cold | | | 60 | us | schematic |
 | Sigma of VOUT | 30 mismatch samples, dc bench | 5.45 | 5.48 | 5.50 | mV | extracted core |
@@ -125,6 +128,12 @@ shown, except the meter's minimum offset: 0.025 mV, the figure given below.
 | Model: sigma of VOUT, device by device | each instance's draw by the kit's law, sensitivities from nominal runs; model bench at 7f12494 | 5.431 | 5.433 | 5.433 | mV | model, extracted core |
 | Model: output noise | 1 Hz to 100 kHz | 116.7 | 118.9 | 142.9 | uV rms | model |
 | Output noise | `.noise` of the whole regulator, 1 Hz to 100 kHz | 122.9 | 126.3 | 142.0 | uV rms | extracted core |
+
+The lv figure holds for the supplies of the sign-off benches: VIN ramped from 0 in 100 us (wake
+and start-up benches), stepped on in 1 us with no capacitance across the bias source (start-up
+bench), 0.5 V steps with 10 us edges (supply-step bench) and 0.5 V dips with 5 us edges (dip
+bench). Other supply ramps, faster or slower than 100 us, can put more voltage across the lv
+devices; no bench of the project reads them.
 
 ngspice's devices are silent in a transient analysis, so the two noise figures above, from
 `.noise` runs, are the only noise record of the design. The model's figure shapes the blocks'
@@ -278,7 +287,7 @@ regulator settles later than (b); the cause was not traced.
 | change | why |
 |---|---|
 | NMOS input pair and a cascoded PMOS mirror load (published: PMOS pair) | The pass gate must rise to within about 0.2 V of VIN at 2.0 V, fast_hot, to turn the 560 um pass device off at 100 nA; an NMOS pair with a PMOS load reaches it. |
-| hv devices wherever VIN reaches; lv only where no terminal pair can see it: the meter's offset diodes and difference pair, the tail mirror's diode, tail device and copy stack, and the divider | VIN reaches 2.0 V, above the 1.6 V that lv devices take across any terminal pair; every transient bench prints the highest lv voltage (1.26 V at most). |
+| hv devices wherever VIN reaches; lv only where no terminal pair can see it: the meter's offset diodes and difference pair, the tail mirror's diode, tail device and copy stack, and the divider | VIN reaches 2.0 V, above the 1.6 V that lv devices take across any terminal pair; the wake, start-up, supply-step and dip benches print the highest lv voltage (0.79 V at most, for the supply ramps and steps of the sign-off benches). |
 | The meter's offset form: each Mdiff gate one lv PMOS diode (at a copy of IBIAS) below the other follower's output | In the published floor form the balance current is Mdiff's zero-VSG leakage, which spans more than three decades over these corners and gave no boost at slow_cold. The offset sets the balance tail from IBIAS (2 nA). |
 | pg_boost, a capacitively coupled booster on PG | A 10 us step of 1 mA on 100 pF takes VOUT down by 0.3 V within a microsecond, before a nanoamp meter can act (constant tail: 0.48 V; meter alone: 0.71 V). |
 | Release mends in pg_boost: a clamp on PG's top swing from a 1/140 pass replica, whose current and the pull-up's, mirrored 40 times, discharge VOUT | After a release PG wound up to VIN and VOUT decayed at 1 mV/us through the 100 nA load; a burst of wakes then pumped VOUT to 1.7 V. |
