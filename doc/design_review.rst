@@ -339,3 +339,10 @@ and faults 2 of 2. Its results table (README) matches 282b1c6's row by row withi
 the last digit shown, except meter_min (0.025 against 0.031 mV). A second CI run at 74f286a,
 which changes only docs and signoff/pending after 293bfb9, took 50 minutes and gave the same
 verdicts, fail lines and results table.
+
+The CI run of 2026-12-26 at 053fd07, which changes only docs after 4cf784b (the last change to a
+deck or to reveille/), took 24 minutes on 8 cores of that day's machine (a clean clone, an empty
+HOME), and a second clean clone of it restricted to 2 of those cores with `taskset -c 0,1` took
+70 minutes. Both gave the verdicts, fail lines and results table of 293bfb9, to every digit. The
+same 857 runs, 107 of them fallbacks, added up to 8,800 s in the 8-core run against 19,900 s at
+293bfb9: that day's machine ran each deck about 2.3 times faster (W6, ci:minutes).

@@ -55,7 +55,8 @@ a transistor run of the same command). The dc rows and pa_ratio_mc are mean minu
 sigma of 30 mismatch samples; each other _mc row judges every one of 30 mismatch samples at each
 corner, and holds only if all of them do. Rows without a corner are stated at tt alone. Rows
 that miss are in signoff/pending with their reasons; the blocks' own rows (signoff/ssf_meter.toml, tail_mirror.toml, error_amp.toml) are
-met on the extraction in the same run.
+met on the extraction in the same run. The CI run of 2026-12-26 at 053fd07, which changes only
+docs after 4cf784b, gave the same table to every digit.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|
@@ -152,9 +153,12 @@ layout/rules.py, then the list of open items:
 
 Both make their own Python environment in build/venv (numpy, scipy, matplotlib, pytest, klayout)
 when the system's Python lacks numpy, scipy or matplotlib, and put it first on PATH for the
-benches' post scripts and the model bench. `.ci/run` does the same and calls `make test`. On this
-machine (8 cores) the CI run named above took 53 minutes, against an aim of 25; it was not run on
-2 cores. Its 857 ngspice runs of the regulator's benches add up to about 19,900 s, each timed with
+benches' post scripts and the model bench. `.ci/run` does the same and calls `make test`. The CI
+run named above took 53 minutes on 8 cores, against an aim of 25. The CI run at 053fd07 took 24
+minutes on 8 cores of the machine of 2026-12-26, and 70 minutes in a second clean clone restricted
+to 2 of its cores (`taskset -c 0,1`, which signoff's job count follows), with the same verdicts,
+fail lines and results table: the same 857 runs, 107 of them fallbacks, added up to 8,800 s in the 8-core run,
+so that machine ran each deck about 2.3 times faster. At 293bfb9 the 857 runs of the regulator's benches add up to about 19,900 s, each timed with
 eight running at once (from the run folders' file times), and the model bench's to 765 s. Tried
 toward the aim: the event benches (dip, burst, rewake, line) start from their operating point
 instead of a 2.5 ms start-up (their simulation 8,100 s before, 3,400 s after, at -j 4); the
