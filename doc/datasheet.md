@@ -119,7 +119,7 @@ shown, except the meter's minimum offset: 0.025 mV, the figure given below.
 | NB 20 us after a supply step | the bias bus's change, line bench | | 18.1 | 31.1 | mV | extracted core (unmet, see limits) |
 | Meter minimum offset | meter bench, tt, CI run at 293bfb9 | | 0.025 | | mV | extracted core |
 | Meter rise ratio | I(±100 mV) / I(min), tt | | 5.77 | | | extracted core |
-| Voltage on lv devices | any terminal pair, sign-off benches (VIN ramped from 0 in 100 us or stepped on in 1 us; below) | | | 0.79 | V | extracted core |
+| Voltage on lv devices | any terminal pair, the sign-off benches' supplies (listed below) | | | 0.79 | V | extracted core |
 | pa_divider: IOUT / (IREF/8) | mean ± 3 sigma of 30 samples | -5.8 | +0.7 | +7.2 | % | schematic |
 | pa_divider: IOUT settled to 10 % | after VIN reaches 1.5 V, slow_cold | | | 60 | us | schematic |
 | Sigma of VOUT | 30 mismatch samples, dc bench | 5.45 | 5.48 | 5.50 | mV | extracted core |
